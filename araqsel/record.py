@@ -1,0 +1,90 @@
+"""Run a design-review command and keep its output, pass or fail, under records/."""
+
+import argparse
+import datetime
+import os
+import resource
+import subprocess
+import sys
+
+BENCHES = {
+    "dqs": ["tt", "slow", "fast"],
+    "mismatch": ["tt"],
+    "bias": ["tt", "slow", "fast"],
+    "startup": ["tt", "slow", "fast"],
+    "stability": ["tt", "slow", "fast"],
+}
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_timed(command):
+    """Run command; return its exit status, output and the CPU seconds of it and its children."""
+    before = child_cpu_seconds()
+    try:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        return 127, f"cannot run {command[0]}: {error}\n", 0.0
+    return result.returncode, result.stdout, child_cpu_seconds() - before
+
+
+def git_revision():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    return result.stdout.strip() or "unknown"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("name")
+    parser.add_argument("--cpu", action="store_true", help="expand BENCH and CORNER over every bench")
+    parser.add_argument("--directory", default="records")
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if "--" not in argv:
+        parser.error("the command follows --")
+    split = argv.index("--")
+    options = parser.parse_args(argv[:split])
+    command = argv[split + 1:]
+    if not command:
+        parser.error("no command given")
+
+    runs = []
+    if options.cpu:
+        for bench, corners in BENCHES.items():
+            for corner in corners:
+                runs.append((f"{bench} {corner}", [
+                    part.replace("BENCH", bench).replace("CORNER", corner).replace("/dr4", f"/dr4/{bench}-{corner}")
+                    for part in command]))
+    else:
+        runs.append((options.name, command))
+
+    os.makedirs(options.directory, exist_ok=True)
+    path = os.path.join(options.directory, f"{options.name}.txt")
+    failed = False
+    lines = [
+        f"Written by `make {options.name}` (araqsel/record.py); do not edit.",
+        f"Run on {datetime.date.today().isoformat()} at revision {git_revision()}.",
+        "",
+    ]
+    table = ["| Run | Exit status | CPU seconds |", "|---|---|---|"]
+    for label, run in runs:
+        status, output, seconds = run_timed(run)
+        failed |= status != 0
+        table.append(f"| {label} | {status} | {seconds:.1f} |")
+        lines += [f"$ {' '.join(run)}", output.rstrip(), f"exit status {status}, {seconds:.1f} CPU seconds", ""]
+    if options.cpu:
+        total = sum(float(row.split("|")[3]) for row in table[2:])
+        table.append(f"| total | | {total:.1f} |")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines[:3] + table + [""] + lines[3:]) + "\n")
+    print(f"record written to {path}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
