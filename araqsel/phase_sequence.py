@@ -193,15 +193,15 @@ def read_wrdata(path):
     with open(path) as handle:
         header = handle.readline().split()
         try:
-            data = np.loadtxt(handle, ndmin=2)
+            data = np.array([[float(field) for field in line.split()] for line in handle if line.strip()])
         except ValueError as error:
             raise SequenceError(f"{path}: {error}") from error
     if not header or any(field[0].isdigit() or field[0] in "+-." for field in header):
         raise SequenceError(f"{path}: no vector names in the first line")
     if data.size == 0:
         raise SequenceError(f"{path}: no data")
-    if data.shape[1] != len(header):
-        raise SequenceError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SequenceError(f"{path}: {len(header)} names for rows of another length")
 
     columns = {}
     for index, name in enumerate(header):

@@ -100,6 +100,10 @@ while case_index <= 4
   let source_level = v(vcm) + $sources[$index]
   alter vsig dc=$&source_level
 
+  * refer the input common mode to VCM rather than to the output common mode
+  let input_level = $input - ((v(aop) + v(aon)) / 2 - v(vcm)) * hold
+  set input = "$&input_level"
+
   * dc gain at the output common mode and at plus and minus 0.2 V per side
   * results are kept in variables, because every analysis opens a new plot
   foreach swing 0 0.4 -0.4

@@ -102,7 +102,6 @@ alter emi gain=1
 alter emib gain=0
 alter ecm2 gain=1
 op
-print v(aop) v(aon) v(ain) v(aip) v(cmfb_i) v(bop) v(bon) v(cmfb_q)
 
 alter vxip acmag=0.5
 alter vxin acmag=0.5
@@ -224,7 +223,6 @@ alter eti gain=1
 alter etib gain=0
 alter ecm1 gain=1
 op
-print v(aop) v(aon) v(ain) v(aip) v(cmfb_i)
 
 alter vxip acmag=0.5
 alter vxin acmag=0.5

@@ -43,10 +43,10 @@ XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.8 ad=6.96 as=6.96 pd=48
 XCN OUTP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * pmos cascode loads
-XLP PP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA at low vdsat, l=1 for output resistance
-XLN PN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XKP OUTP VCP PP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at VCM + 0.2 V
-XKN OUTN VCP PN VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLP PP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA at low vdsat, l=1 for output resistance
+XLN PN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XKP OUTP VCP PP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at VCM + 0.2 V
+XKN OUTN VCP PN VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * load gate bias, a scaled copy of one load branch
 XSB VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2.5 uA
@@ -59,7 +59,7 @@ XDC VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 
 
 * nmos cascode gate, referred to the tail node
 XSN VCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
-XDN VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ vgs above the cascode's by the pair vdsat plus 0.1 V
+XDN VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ vgs above the cascode's by the pair vdsat plus 0.1 V
 
 * output short for the open-loop ticks
 XSH OUTP SHORT OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm, pulls the outputs together within a tick
