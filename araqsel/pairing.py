@@ -70,24 +70,27 @@ def falling_edges(time, signal):
     return np.array(edges), middle
 
 
-def pair_samples(table, names):
+def pair_samples(table, names, read_delay=READ_DELAY):
     """Pair each I capture with the Q capture that follows it.
 
-    names maps the roles time, clock, output, iq, frame, window, i_input and
-    q_input to the table's columns.
+    names maps the roles time, clock, output, iq, frame and window to the
+    table's columns, and optionally i_input and q_input. The output is read
+    read_delay after each falling clock edge (negative: before it).
     """
     time = table[names["time"]]
     edges, middle = falling_edges(time, table[names["clock"]])
 
     def at(role, when):
-        return np.interp(when, time, table[names[role]])
+        if role not in names:
+            return 0.0
+        return float(np.interp(when, time, table[names[role]]))
 
     captures = []
     for edge in edges:
-        if edge + READ_DELAY > time[-1]:
+        if edge + read_delay > time[-1]:
             break
         is_i = at("iq", edge) > middle
-        captures.append((edge, is_i, at("output", edge + READ_DELAY), at("frame", edge) > middle))
+        captures.append((edge, is_i, at("output", edge + read_delay), at("frame", edge) > middle))
 
     pairs = []
     phase = None

@@ -7,15 +7,15 @@ araqsel dqs: wanted then image tone, 32-sample coherent records, next stage samp
 .param amp=0.2
 .param fin=937.5k
 .param qsign={1-2*sel}
-* clock edges of the source, and the first tick 0 after reset release
+* clock edges of the source; tick 0 of the first sample starts at the fifth edge after reset release
 .param tclk=2n
 .param tick=6.25n
-.param tick0={tclk+12*tick}
+.param tick0={tclk+5*tick}
 * wanted record, flip of the q tone at a zero of its sine, image record
-.param twanted=1.6u
-.param tflip=4.8u
-.param timage=5.2u
-.param tend=8.4u
+.param twanted={0.5/fin}
+.param tflip={twanted+3.2u}
+.param timage={tflip+0.2u}
+.param tend={timage+3.2u}
 
 * supplies: macro apart from the testbench's own drivers
 VVDDA vdda 0 {vdd}
@@ -79,14 +79,16 @@ BIND ind 0 v=v(siip)-v(siin)
 BQND qnd 0 v=v(sqip)-v(sqin)
 BWINDOW window 0 v=((time>=twanted) && (time<tflip)) ? 1 : (((time>=timage) && (time<tend)) ? 2 : 0)
 
-.tran 0.1n {tend+0.2u}
+.option klu
+.tran 0.1n {tend+0.15u}
 
 .control
+set num_threads=1
 save v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd) v(vdda) i(VVDDA) i(VVDDD)
 run
-meas tran ivdda avg i(VVDDA) from=1.6u to=8.4u
-meas tran ivddd avg i(VVDDD) from=1.6u to=8.4u
-meas tran supply avg v(vdda) from=1.6u to=8.4u
+meas tran ivdda avg i(VVDDA) from=0.6u to=7.1u
+meas tran ivddd avg i(VVDDD) from=0.6u to=7.1u
+meas tran supply avg v(vdda) from=0.6u to=7.1u
 let power_vdda_uw = -1e6*supply*ivdda
 let power_vddd_uw = -1e6*supply*ivddd
 let power_uw = power_vdda_uw + power_vddd_uw

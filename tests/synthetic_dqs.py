@@ -19,8 +19,12 @@ def held(values, index):
 
 
 def make_table(sel=0, gains=(1, 1, 1, 1), scale=1.0, q_slot_shift=0, frame_phase=0,
-               cubic_i=0.0, cubic_q=0.0, frame=True):
-    """gains are a (I from I), b (I from Q), c (Q from Q, bank A), d (Q from I, bank B)."""
+               cubic_i=0.0, cubic_q=0.0, frame=True, amplitude=AMPLITUDE,
+               offsets=(0.0, 0.0, 0.0)):
+    """gains are a (I from I), b (I from Q), c (Q from Q, bank A), d (Q from I, bank B).
+
+    offsets are added to the I channel, to bank A and to bank B.
+    """
     a, b, c, d = gains
     time = np.arange(0, STOP, STEP)
     omega = 2 * np.pi * TONE
@@ -30,15 +34,15 @@ def make_table(sel=0, gains=(1, 1, 1, 1), scale=1.0, q_slot_shift=0, frame_phase
     def q_sign(t):
         return np.where(t < flip, wanted_sign, -wanted_sign)
 
-    i_input = AMPLITUDE * np.cos(omega * time)
-    q_input = AMPLITUDE * q_sign(time) * np.sin(omega * time)
+    i_input = amplitude * np.cos(omega * time)
+    q_input = amplitude * q_sign(time) * np.sin(omega * time)
 
     periods = int((STOP - FIRST_TICK0) / PERIOD) + 1
     i_out, q_out = [], []
     for period in range(periods):
         instant = FIRST_TICK0 + period * PERIOD + 5 * TICK
-        i_value = AMPLITUDE * np.cos(omega * instant)
-        q_value = AMPLITUDE * q_sign(instant) * np.sin(omega * instant)
+        i_value = amplitude * np.cos(omega * instant)
+        q_value = amplitude * q_sign(instant) * np.sin(omega * instant)
         phase = period % 4
         q_from_q = 1 if sel == 0 else -1
         if phase == 0:
@@ -49,8 +53,8 @@ def make_table(sel=0, gains=(1, 1, 1, 1), scale=1.0, q_slot_shift=0, frame_phase
             i_sample, q_sample = -a * i_value, -c * q_value
         else:
             i_sample, q_sample = -q_from_q * b * q_value, q_from_q * d * i_value
-        i_out.append(scale * (i_sample - cubic_i * i_sample ** 3))
-        q_out.append(scale * (q_sample - cubic_q * q_sample ** 3))
+        i_out.append(scale * (i_sample - cubic_i * i_sample ** 3) + offsets[0])
+        q_out.append(scale * (q_sample - cubic_q * q_sample ** 3) + offsets[1 + phase % 2])
 
     sample_clock = np.zeros_like(time)
     output = np.zeros_like(time)
