@@ -80,7 +80,7 @@ BQND qnd 0 v=v(sqip)-v(sqin)
 BWINDOW window 0 v=((time>=twanted) && (time<tflip)) ? 1 : (((time>=timage) && (time<tend)) ? 2 : 0)
 
 .option klu
-.tran 0.1n {tend+0.15u}
+.tran 0.5n {tend+0.15u}
 
 .control
 set num_threads=1

@@ -12,8 +12,11 @@
 + MUX_I MUX_A MUX_B CM1 CM2 IQ FRAME
 + vdd=1.8
 
+* Outputs leave 1 ns after the event that made them. With a shorter delay
+* ngspice truncates its step to the Icarus time and can then accept a step
+* just before it, which Icarus can't undo ("time reversal in Icarus Shim VPI").
 .model phase_gen_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/araqsel_phase_gen.vvp"]
-+ delay=10p
++ delay=1n
 
 * A single threshold at mid-supply keeps clk from passing through x, which
 * Verilog would count as a second rising edge. The bridges default to 1 ns
