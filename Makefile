@@ -27,7 +27,7 @@ dr2: build
 	$(PYTHON) -m araqsel.record dr2 -- $(SIGNOFF) sim $(CONFIG) headroom --corner slow -j 1 --out build/records/dr2
 
 dr4: build
-	$(PYTHON) -m araqsel.record dr4 --cpu -- $(SIGNOFF) sim $(CONFIG) BENCH --corner CORNER -j 1 --out build/records/dr4
+	$(PYTHON) -m araqsel.record dr4 --cpu --parallel 4 -- $(SIGNOFF) sim $(CONFIG) BENCH --corner CORNER -j 2 --out build/records/dr4
 
 clean:
 	rm -rf build

@@ -1,11 +1,12 @@
 """Run a design-review command and keep its output, pass or fail, under records/."""
 
 import argparse
+import concurrent.futures
 import datetime
 import os
-import resource
 import subprocess
 import sys
+import tempfile
 
 BENCHES = {
     "dqs": ["tt", "slow", "fast"],
@@ -16,19 +17,19 @@ BENCHES = {
 }
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_timed(command):
     """Run command; return its exit status, output and the CPU seconds of it and its children."""
-    before = child_cpu_seconds()
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        return 127, f"cannot run {command[0]}: {error}\n", 0.0
-    return result.returncode, result.stdout, child_cpu_seconds() - before
+    with tempfile.TemporaryFile("w+") as log:
+        try:
+            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            return 127, f"cannot run {command[0]}: {error}\n", 0.0
+
+        # wait4 gives this child's own usage, so runs can go side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.seek(0)
+        return process.returncode, log.read(), usage.ru_utime + usage.ru_stime
 
 
 def git_revision():
@@ -44,6 +45,7 @@ def main(argv=None):
     parser.add_argument("name")
     parser.add_argument("--cpu", action="store_true", help="expand BENCH and CORNER over every bench")
     parser.add_argument("--directory", default="records")
+    parser.add_argument("--parallel", type=int, default=1, help="runs side by side")
     argv = list(sys.argv[1:] if argv is None else argv)
     if "--" not in argv:
         parser.error("the command follows --")
@@ -72,8 +74,9 @@ def main(argv=None):
         "",
     ]
     table = ["| Run | Exit status | CPU seconds |", "|---|---|---|"]
-    for label, run in runs:
-        status, output, seconds = run_timed(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.parallel)) as pool:
+        results = list(pool.map(run_timed, [run for _, run in runs]))
+    for (label, run), (status, output, seconds) in zip(runs, results):
         failed |= status != 0
         table.append(f"| {label} | {status} | {seconds:.1f} |")
         lines += [f"$ {' '.join(run)}", output.rstrip(), f"exit status {status}, {seconds:.1f} CPU seconds", ""]
