@@ -13,6 +13,7 @@ FIGURES = {
     "pm_az_deg": ["i_autozero"],
     "pm_cm_i_deg": ["cm_i_hold_mux", "cm_i_hold_idle"],
     "pm_cm_q_deg": ["cm_q_hold_cm2", "cm_q_hold_gap", "cm_q_hold_cm1"],
+    "pm_cm_az_deg": ["cm_i_autozero"],
 }
 
 

@@ -3,6 +3,7 @@ Araqsel OTA headroom and DC gain in hold and auto-zero
 .param vcm_level={0.55*vdd} rsource=1k
 
 * supplies and references
+* the bias is the trimmed 10 uA from ideal sources, so the margins do not move with the untrimmed reference
 VDDA VDDA 0 {vdd}
 VVCM VCM 0 {vcm_level}
 IBI VDDA IB_I 10u
@@ -56,8 +57,9 @@ VXQP BOP BOP_O dc 0 ac 0.5 0
 VXQN BON BON_O dc 0 ac 0.5 180
 
 * stored charge at dc
-* huge inductors stand in for the charge that the switches leave on the hold capacitors and the
-* cmfb sense node; the series sources set the input common mode and the differential output
+* the hold capacitors and the cmfb sense node have no dc path, so huge inductors stand in for the
+* charge that the switches leave there, and the series sources set the input common mode and the
+* differential output
 LDIP AOP DIP 1g
 LDIN AON DIN 1g
 LDQP BOP DQP 1g
@@ -74,7 +76,9 @@ BSVQ SVQ 0 V=max(0.2, v(IB_Q)+(v(BOP)+v(BON))/2-v(VCM))
 .control
 set num_threads=1
 set noaskquit
-set cases = ( hold_plus hold_minus az_plus az_minus )
+
+* source common mode against VCM, and the ota input common mode that it leaves in hold
+set cases = ( hold_hi hold_lo az_hi az_lo )
 set sources = ( 0.05 -0.05 0.05 -0.05 )
 set inputs = ( -0.045 0.045 0 0 )
 set azs = ( 0 0 1 1 )
@@ -87,7 +91,7 @@ while case_index <= 4
   set az = $azs[$index]
   let hold = 1 - $az
 
-  * i channel in hold (ticks 7-12), or in auto-zero and tracking (ticks 0-4)
+  * ticks 7-12 in hold, ticks 0-4 in auto-zero
   alter eaz gain=$az
   alter ehi gain=$&hold
   alter eti gain=$az
@@ -96,16 +100,24 @@ while case_index <= 4
   alter emib gain=$az
   alter ecm1 gain=$az
   alter ecm2 gain=$&hold
+  alter vdip dc=0
+  alter vdin dc=0
+  alter vdqp dc=0
+  alter vdqn dc=0
   op
   let source_level = v(vcm) + $sources[$index]
   alter vsig dc=$&source_level
 
-  * refer the input common mode to VCM rather than to the output common mode
+  * the input offset is set against VCM, so remove the output common-mode error from it
   let input_level = $input - ((v(aop) + v(aon)) / 2 - v(vcm)) * hold
   set input = "$&input_level"
 
-  * dc gain at the output common mode and at plus and minus 0.2 V per side
-  * results are kept in variables, because every analysis opens a new plot
+  * gain and swing margins at the output common mode and at plus and minus 0.2 V per side
+  * every analysis opens a new plot, so results are carried in variables
+  set gain_low = 1000
+  set gain_q_low = 1000
+  set swing_high = 10
+  set swing_low = 10
   foreach swing 0 0.4 -0.4
     let half_swing = $swing / 2 * hold
     let offset_p = half_swing - $input
@@ -116,9 +128,29 @@ while case_index <= 4
     alter vdqn dc=$&offset_n
     ac lin 1 10 10
     let gain = db(mag((aop_o - aon_o) / (aip - ain)))
-    set gain_i_$swing = "$&gain"
-    let gain = db(mag((bop_o - bon_o) / (bip - bin)))
-    set gain_q_$swing = "$&gain"
+    let gain_q = db(mag((bop_o - bon_o) / (bip - bin)))
+    let low = min(gain, $gain_low)
+    set gain_low = "$&low"
+    let low = min(gain_q, $gain_q_low)
+    set gain_q_low = "$&low"
+    if $swing = 0
+      set gain_mid = "$&gain"
+    end
+
+    * a positive swing lifts outp toward its pmos stack and lowers outn onto its nmos stack
+    if $swing > 0
+      let high = min(@m.xotai.xkp.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.xkp.msky130_fd_pr__pfet_01v8[vdsat], @m.xotai.xlp.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.xlp.msky130_fd_pr__pfet_01v8[vdsat])
+      let low = min(@m.xotai.xcp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xcp.msky130_fd_pr__nfet_01v8_lvt[vdsat], @m.xotai.xip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xip.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    else
+      let high = min(@m.xotai.xkn.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.xkn.msky130_fd_pr__pfet_01v8[vdsat], @m.xotai.xln.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.xln.msky130_fd_pr__pfet_01v8[vdsat])
+      let low = min(@m.xotai.xcn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xcn.msky130_fd_pr__nfet_01v8_lvt[vdsat], @m.xotai.xin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xin.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    end
+    if $swing <> 0
+      let high = min(high, $swing_high)
+      set swing_high = "$&high"
+      let low = min(low, $swing_low)
+      set swing_low = "$&low"
+    end
   end
 
   * operating point at the output common mode
@@ -130,35 +162,39 @@ while case_index <= 4
   op
   let input_cm = (v(aip) + v(ain)) / 2 - v(vcm)
   let output_cm = (v(aop) + v(aon)) / 2 - v(vcm)
-  echo "input_cm_offset_{$case} = $&input_cm"
-  echo "output_cm_offset_{$case} = $&output_cm"
-
-  foreach device xb1 xtf1 xtc1 xsb xsc
-    let margin = @m.xotai.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xotai.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-    echo "margin_{$device}_{$case} = $&margin"
-  end
-  foreach device xip xin xcp xcn xdn
-    let margin = @m.xotai.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    echo "margin_{$device}_{$case} = $&margin"
-  end
-  foreach device xlp xln xkp xkn xbk xbl xdc xsn
-    let margin = @m.xotai.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
-    echo "margin_{$device}_{$case} = $&margin"
-  end
-
-  let tail_i = min(@m.xotai.xtf1.msky130_fd_pr__nfet_01v8[vds] - @m.xotai.xtf1.msky130_fd_pr__nfet_01v8[vdsat], @m.xotai.xtc1.msky130_fd_pr__nfet_01v8[vds] - @m.xotai.xtc1.msky130_fd_pr__nfet_01v8[vdsat])
-  let tail_q = min(@m.xotaq.xtf1.msky130_fd_pr__nfet_01v8[vds] - @m.xotaq.xtf1.msky130_fd_pr__nfet_01v8[vdsat], @m.xotaq.xtc1.msky130_fd_pr__nfet_01v8[vds] - @m.xotaq.xtc1.msky130_fd_pr__nfet_01v8[vdsat])
   let tail_vds = @m.xotai.xtf1.msky130_fd_pr__nfet_01v8[vds]
-  echo "tail_vds_{$case} = $&tail_vds"
-  echo "tail_margin_{$case} = $&tail_i"
-  echo "dc_gain_{$case}_db = $gain_i_0"
+  let tail_margin = min(@m.xotai.xtf1.msky130_fd_pr__nfet_01v8[vds] - @m.xotai.xtf1.msky130_fd_pr__nfet_01v8[vdsat], @m.xotai.xtc1.msky130_fd_pr__nfet_01v8[vds] - @m.xotai.xtc1.msky130_fd_pr__nfet_01v8[vdsat])
+  let pair_margin = @m.xotai.xip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xip.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let cascode_n_margin = @m.xotai.xcp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let cascode_p_margin = @m.xotai.xkp.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.xkp.msky130_fd_pr__pfet_01v8[vdsat]
+  let load_margin = @m.xotai.xlp.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.xlp.msky130_fd_pr__pfet_01v8[vdsat]
+  let bias_margin = @m.xotai.xdn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xotai.xdn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  foreach device xb1 xsb xsc
+    let bias_margin = min(bias_margin, @m.xotai.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xotai.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  end
+  foreach device xbk xbl xdc xsn
+    let bias_margin = min(bias_margin, @m.xotai.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xotai.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+  end
+
+  echo "input_cm_offset_{$case}_v = $&input_cm"
+  echo "output_cm_offset_{$case}_v = $&output_cm"
+  echo "tail_vds_{$case}_v = $&tail_vds"
+  echo "tail_margin_{$case}_v = $&tail_margin"
+  echo "pair_margin_{$case}_v = $&pair_margin"
+  echo "cascode_n_margin_{$case}_v = $&cascode_n_margin"
+  echo "cascode_p_margin_{$case}_v = $&cascode_p_margin"
+  echo "load_margin_{$case}_v = $&load_margin"
+  echo "bias_margin_{$case}_v = $&bias_margin"
+  echo "dc_gain_{$case}_db = $gain_mid"
+
+  * the q channel holds in the same ticks, so its ota is reported with the hold cases
   if $az = 0
-    let gain_swing = min($gain_i_0.4, $gain_i_-0.4)
-    echo "dc_gain_swing_{$case}_db = $&gain_swing"
-    let gain_swing = min($gain_q_0.4, $gain_q_-0.4)
-    echo "tail_margin_q_{$case} = $&tail_q"
-    echo "dc_gain_q_{$case}_db = $gain_q_0"
-    echo "dc_gain_swing_q_{$case}_db = $&gain_swing"
+    let tail_q = min(@m.xotaq.xtf1.msky130_fd_pr__nfet_01v8[vds] - @m.xotaq.xtf1.msky130_fd_pr__nfet_01v8[vdsat], @m.xotaq.xtc1.msky130_fd_pr__nfet_01v8[vds] - @m.xotaq.xtc1.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "swing_margin_high_{$case}_v = $swing_high"
+    echo "swing_margin_low_{$case}_v = $swing_low"
+    echo "dc_gain_swing_{$case}_db = $gain_low"
+    echo "tail_margin_q_{$case}_v = $&tail_q"
+    echo "dc_gain_swing_q_{$case}_db = $gain_q_low"
   end
 
   let case_index = case_index + 1

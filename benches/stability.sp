@@ -2,11 +2,15 @@ Araqsel OTA loop gain in hold and auto-zero
 
 .param vcm_level={0.55*vdd} rsource=1k
 
-* supplies and references
+* supplies and references, the bias at mid trim
 VDDA VDDA 0 {vdd}
 VVCM VCM 0 {vcm_level}
-IBI VDDA IB_I 10u
-IBQ VDDA IB_Q 10u
+XBIAS VDDA 0 0 0 0 VDDA IB_I_OUT IB_Q_OUT IBIAS araqsel_bias
+VMI IB_I_OUT IB_I 0
+VMQ IB_Q_OUT IB_Q 0
+VIBIAS IBIAS 0 {vcm_level}
+CwIB_I IB_I 0 20f
+CwIB_Q IB_Q 0 20f
 
 * input pairs at the common mode, through the largest source impedance
 VSIG SRC 0 {vcm_level}
@@ -102,6 +106,10 @@ alter emi gain=1
 alter emib gain=0
 alter ecm2 gain=1
 op
+let bias_i = i(vmi) * 1e6
+let bias_q = i(vmq) * 1e6
+echo "bias_i_ua = $&bias_i"
+echo "bias_q_ua = $&bias_q"
 
 alter vxip acmag=0.5
 alter vxin acmag=0.5
@@ -239,6 +247,17 @@ let iy = -(ac18.vxip#branch-ac18.vxin#branch)
 let ti = -iy/(iy+1)
 wrdata loop_i_autozero.txt tv ti
 
+alter vxci acmag=1
+ac dec 40 10k 3g
+alter vxci acmag=0
+alter izci acmag=1
+ac dec 40 10k 3g
+alter izci acmag=0
+let tv = -ac19.cmfb_i/ac19.cmctl_i
+let iy = -ac20.vxci#branch
+let ti = -iy/(iy+1)
+wrdata loop_cm_i_autozero.txt tv ti
+
 alter vxqp acmag=0.5
 alter vxqn acmag=0.5
 ac dec 40 10k 3g
@@ -249,8 +268,8 @@ alter izqn acmag=0.5
 ac dec 40 10k 3g
 alter izqp acmag=0
 alter izqn acmag=0
-let tv = -(ac19.bop_o-ac19.bon_o)/(ac19.bop-ac19.bon)
-let iy = -(ac20.vxqp#branch-ac20.vxqn#branch)
+let tv = -(ac21.bop_o-ac21.bon_o)/(ac21.bop-ac21.bon)
+let iy = -(ac22.vxqp#branch-ac22.vxqn#branch)
 let ti = -iy/(iy+1)
 wrdata loop_q_hold_mux.txt tv ti
 
@@ -260,8 +279,8 @@ alter vxcq acmag=0
 alter izcq acmag=1
 ac dec 40 10k 3g
 alter izcq acmag=0
-let tv = -ac21.cmfb_q/ac21.cmctl_q
-let iy = -ac22.vxcq#branch
+let tv = -ac23.cmfb_q/ac23.cmctl_q
+let iy = -ac24.vxcq#branch
 let ti = -iy/(iy+1)
 wrdata loop_cm_q_hold_cm1.txt tv ti
 .endc

@@ -1,64 +1,62 @@
-* araqsel_ota: fully differential telescopic cascode with switched-capacitor common-mode feedback
-
 .subckt araqsel_ota VDDA VSS INP INN OUTP OUTN VCM IB CM1 CM2 SHORT CMFB CMCTL
 
 * tail, mirrored from the 10 uA input
 * every mirror device is the same 2 um unit, because the kit shifts the threshold of a corner by
 * device width and a scaled copy would move the load current against the tail by 15 %
-XB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA unit, l=1 for mirror accuracy
-XB2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed half, 30 uA
-XTF2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF7 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF8 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF9 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF10 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF11 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTF12 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC1 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb half, 30 uA with CMCTL at IB
-XTC2 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC3 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC4 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC5 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC6 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC7 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC8 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC9 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC10 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC11 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTC12 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA reference unit, l=1 for mirror accuracy
+XB2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit
+XB3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit
+XB4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit
+XTF1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed half of the 60 uA tail, 30 uA
+XTF2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF7 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF8 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF9 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF10 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF11 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTF12 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed tail unit
+XTC1 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb half, 30 uA with CMCTL at the IB level
+XTC2 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC3 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC4 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC5 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC6 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC7 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC8 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC9 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC10 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC11 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
+XTC12 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
 
 * input pair
-XIP DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ near weak inversion for gm of 400 uS at 30 uA
-XIN DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XIP DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l=0.6 for output resistance, gm about 530 uS at 28 uA
+XIN DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XIP
 
 * nmos cascodes
-XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt keeps VCN below VCM + 0.3 V
-XCN OUTP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide for low vdsat at VCM - 0.2 V, short to keep its source pole high
+XCN OUTP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XCP
 
 * pmos cascode loads
 XLP PP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA at low vdsat, l=1 for output resistance
-XLN PN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XLN PN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XLP
 XKP OUTP VCP PP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at VCM + 0.2 V
-XKN OUTN VCP PN VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XKN OUTN VCP PN VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XKP
 
 * load gate bias, a scaled copy of one load branch
-XSB VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2.5 uA
-XBK VBP VCP XB VDDA sky130_fd_pr__pfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ load cascode / 12
-XBL XB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ load / 12
+XSB VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference unit, 2.5 uA
+XBK VBP VCP XB VDDA sky130_fd_pr__pfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ load cascode scaled by 1/12
+XBL XB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ load scaled by 1/12
 
 * pmos cascode gate
-XSC VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA
+XSC VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.8 uA, l=1.7 sets the current below one unit
 XDC VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, so its vgs exceeds the cascode's by the load vds
 
 * nmos cascode gate, referred to the tail node
-XSN VCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+XSN VCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.4 uA from the load gate
 XDN VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ vgs above the cascode's by the pair vdsat plus 0.1 V
 
 * output short for the open-loop ticks
@@ -72,15 +70,15 @@ XCSN SN SBN sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * refresh in cm1
 XRP1 SP CM1 VCM VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small charge, 40 fF settles within a tick
-XRP2 SBP CM1 IB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRN1 SN CM1 VCM VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRN2 SBN CM1 IB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 SBP CM1 IB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
+XRN1 SN CM1 VCM VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
+XRN2 SBN CM1 IB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
 
 * connect in cm2
-XTP1 SP CM2 OUTP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTP2 SBP CM2 CMFB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTN1 SN CM2 OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTN2 SBN CM2 CMFB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP1 SP CM2 OUTP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
+XTP2 SBP CM2 CMFB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
+XTN1 SN CM2 OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
+XTN2 SBN CM2 CMFB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XRP1
 
 * mim bottom plate, estimated at 10 %
 CbCCP OUTP VSS 8f
