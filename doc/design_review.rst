@@ -75,7 +75,7 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - R1
      - The image tone leaves two baseband products, at -1.5625 and +1.5625 MHz. Counting only the first, a 3 % gain step on the odd samples of both channels reads as perfect rejection while the true figure is 36.5 dB.
      - serious
-     - irr_db is wanted power over the summed power of both products, and the budget holds both path-difference combinations (a - b) - (c - d) and (a - b) + (c - d).
+     - irr_db is wanted power over the summed power of both products. The budget holds the root-sum-square of (a - b) - (c - d) and (a - b) + (c - d) under 5 % for 38 dB and under 2.2 % for 45 dB.
      - ``tests/test_dqs_post.py`` (both cases of the finding give 36.6 dB and 35.1 dB). The model, when built, uses the same measurement.
    * - R2
      - The binding image-rejection rows could be met on the schematic core, so a layout that couples an input into a floating bank would pass.
