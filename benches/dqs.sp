@@ -79,8 +79,10 @@ BIND ind 0 v=v(siip)-v(siin)
 BQND qnd 0 v=v(sqip)-v(sqin)
 BWINDOW window 0 v=((time>=twanted) && (time<tflip)) ? 1 : (((time>=timage) && (time<tend)) ? 2 : 0)
 
+* A 0.5 ns step limit lets the trapezoidal integrator skip over the race inside
+* the kit flops at the slow corner, and the tick counter then jumps from 2 to 7.
 .option klu
-.tran 0.5n {tend+0.15u}
+.tran 0.1n {tend+0.15u}
 
 .control
 set num_threads=1
