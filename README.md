@@ -17,14 +17,14 @@ The I channel is an auto-zeroed flip-around sample-and-hold with half a period o
 
 ## Results
 
-Every figure below comes from the schematic netlists, with no layout extracted yet. They were made by `make dr4` on 2026-12-22 (revision 609678b), which runs each bench at each corner through `signoff sim` and keeps the output in `records/dr4.txt`. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors).
+Every figure below comes from the schematic netlists, with no layout extracted yet. The dqs and mismatch figures come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (revision 5420dc5, 40 minutes on 8 cores). The bias, start-up and stability figures come from `make dr4` on the same day (revision 609678b), which keeps its output in `records/dr4.txt`, and these blocks did not change between the two runs. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Image rejection, SEL 0 and 1 | 38 dB or more | 73.4 and 75.6 dB | no value (see below) | 105.2 and 101.6 dB |
-| THD of the I channel, worst SEL | -55 dBc or less | -63.0 dBc | no value | -66.6 dBc |
-| THD of the Q channel, worst SEL | -55 dBc or less | -60.5 dBc | no value | -72.1 dBc |
-| Power from both supplies | 1000 uW or less | 481 uW (VDDD 133 uW) | | |
+| Image rejection, SEL 0 and 1 | 38 dB or more | 88.0 and 88.0 dB | 80.3 and 80.2 dB | 92.3 and 92.3 dB |
+| THD of the I channel, worst SEL | -55 dBc or less | -63.1 dBc | -52.2 dBc (unmet) | -66.3 dBc |
+| THD of the Q channel, worst SEL | -55 dBc or less | -63.2 dBc | -52.0 dBc (unmet) | -70.3 dBc |
+| Power from both supplies | 1000 uW or less | 477 uW | | |
 | Offset of the I channel, 3 sigma of 30 samples | 6 mV or less | 0.08 mV | | |
 | Offset of the Q channel, 3 sigma of 30 samples | 6 mV or less | 0.25 mV | | |
 | Bias error after the 27 C trim, worst of 9 points | within 5 % | 1.77 % | 1.83 % | -1.39 % |
@@ -33,7 +33,7 @@ Every figure below comes from the schematic netlists, with no layout extracted y
 | OTA phase margin in auto-zero | 60 degrees or more | 83.0 | 85.1 | 81.0 |
 | Common-mode loop phase margin, I and Q | 60 degrees or more | 84.4 and 84.2 | 84.2 and 84.1 | 85.2 and 85.1 |
 
-That run used a 0.5 ns time-step limit, and at the slow corner the simulated tick counter of the phase generator skipped, so the dqs post stopped on IQ and took no figure. The testbench is back at 0.1 ns (see doc/notes/flop-race-timestep.md), and its slow-corner figures come from the sign-off run of CI. The rows of the model, the agreement between model and transistors, and the logic's own bench and flow are not built yet. `signoff/pending` lists every open item with its reason.
+The THD rows are not met at the slow corner, and the cause has not been found yet. The rows of the model, the agreement between model and transistors, and the logic's own bench and flow are not built yet. `signoff/pending` lists every open item with its reason. The offsets are the untrimmed 3-sigma spread of 30 fixed-seed samples, with the phase generator's RTL in d_cosim. The dqs power at tt is 477 uW in all, of which VDDD takes 129 uW.
 
 ![dqs spectra at the typical corner](doc/dqs_spectrum_tt.png)
 
