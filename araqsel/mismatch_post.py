@@ -16,26 +16,24 @@ NAMES = {
     "frame": "v(frame)",
     "window": "v(window)",
 }
-# the multiplexer output is read just before the next stage opens
-READ_DELAY = -0.3e-9
+
 LEAST_PAIRS = 8
 
 
 def offsets(path):
     table = pairing.read_table(path, list(NAMES.values()))
-    pairs = [pair for pair in pairing.pair_samples(table, NAMES, READ_DELAY) if pair.window == 1]
+    pairs = [pair for pair in pairing.pair_samples(table, NAMES) if pair.window == 1]
     if len(pairs) < LEAST_PAIRS:
         raise pairing.PairingError(f"{len(pairs)} pairs in the record, at least {LEAST_PAIRS} needed")
     if len(pairs) % 2:
         pairs = pairs[:-1]
-    i_values = np.array([pair.i_value for pair in pairs])
-    q_values = np.array([pair.q_value for pair in pairs])
-    # bank a takes even samples and bank b odd ones, so the q offset has a dc and an fs/2 part
-    alternating = np.array([1 if pair.phase % 2 == 0 else -1 for pair in pairs])
+    i_values = [pair.i_value for pair in pairs]
+    # bank a takes the even samples and bank b the odd ones
+    bank_a = [pair.q_value for pair in pairs if pair.phase % 2 == 0]
+    bank_b = [pair.q_value for pair in pairs if pair.phase % 2 == 1]
     return {
-        "offset_i_mv": 1e3 * float(np.mean(i_values)),
-        "offset_q_mv": 1e3 * float(np.mean(q_values)),
-        "offset_q_alternating_mv": 1e3 * float(np.mean(alternating * q_values)),
+        "offset_i_mv": [1e3 * float(np.mean(i_values))],
+        "offset_q_mv": [1e3 * float(np.mean(bank_a)), 1e3 * float(np.mean(bank_b))],
     }
 
 
@@ -49,8 +47,9 @@ def main():
     except (pairing.PairingError, ValueError) as error:
         print(f"mismatch_post: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    for name, numbers in values.items():
+        for value in numbers:
+            print(f"{name} = {value:.4f}")
     return 0
 
 

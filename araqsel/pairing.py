@@ -7,8 +7,10 @@ import numpy as np
 TICK = 6.25e-9
 # the next stage opens at the start of tick 12 for I; the channels sampled at the start of tick 5
 I_CAPTURE_DELAY = 7 * TICK
-# read the held value this long after the sampler opens
-READ_DELAY = 1.5e-9
+# The macro's output is read at its own pins 1 ns before the next stage's nmos
+# clock falls, because its pmos gate turns off ahead of that edge and a later
+# read carries the next stage's own charge injection.
+READ_DELAY = -1.0e-9
 
 
 class PairingError(ValueError):

@@ -1,9 +1,13 @@
-araqsel dqs: wanted then image tone, 32-sample coherent records, next stage sampling the output
+araqsel dqs: wanted then image tone, 32-sample coherent records, phase generator RTL in d_cosim
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/araqsel.spice
+.include $ROOT/circuits/araqsel_analog.spice
+.include $ROOT/benches/cosim/araqsel_phase_gen_cosim.spice
 
 .param sel=0
 .param vcm0={0.55*vdd}
+* source common mode against VCM, moved by the design-review runs
+.param cmshift=0
+.param vsrc={vcm0+cmshift}
 .param amp=0.2
 .param fin=937.5k
 .param qsign={1-2*sel}
@@ -39,17 +43,24 @@ VT3 trim3 0 {vdd}
 VIBIAS ibias 0 {vdd/2}
 
 * quadrature tone through 1 kohm per side
-BIIP siip 0 v=vcm0+amp*cos(2*pi*fin*time)
-BIIN siin 0 v=vcm0-amp*cos(2*pi*fin*time)
-BQIP sqip 0 v=vcm0+amp*qsign*((time<tflip) ? 1 : -1)*sin(2*pi*fin*time)
-BQIN sqin 0 v=vcm0-amp*qsign*((time<tflip) ? 1 : -1)*sin(2*pi*fin*time)
+BIIP siip 0 v=vsrc+amp*cos(2*pi*fin*time)
+BIIN siin 0 v=vsrc-amp*cos(2*pi*fin*time)
+BQIP sqip 0 v=vsrc+amp*qsign*((time<tflip) ? 1 : -1)*sin(2*pi*fin*time)
+BQIN sqin 0 v=vsrc-amp*qsign*((time<tflip) ? 1 : -1)*sin(2*pi*fin*time)
 RIIP siip iip 1k
 RIIN siin iin 1k
 RQIP sqip qip 1k
 RQIN sqin qin 1k
 
-XARAQSEL vdda vddd 0 iip iin qip qin outp outn vcm ibias clk rst_n sel
-+ trim0 trim1 trim2 trim3 iq frame araqsel
+XLOGIC vddd 0 clk rst_n sel
++ az_i trk_i_pi trk_i_ni trk_i_pq trk_i_nq hld_i sh_i bp_a bp_b trk_a_p trk_a_n trk_b_p trk_b_n
++ hld_a hld_b sh_q mux_i mux_a mux_b cm1 cm2 iq frame
++ araqsel_phase_gen_cosim vdd={vdd}
+XANALOG vdda 0 iip iin qip qin outp outn vcm ibias trim0 trim1 trim2 trim3
++ az_i trk_i_pi trk_i_ni trk_i_pq trk_i_nq hld_i sh_i
++ bp_a bp_b trk_a_p trk_a_n trk_b_p trk_b_n hld_a hld_b sh_q
++ mux_i mux_a mux_b cm1 cm2
++ araqsel_analog
 
 * next stage: transmission gate and 0.5 pF per side, open at the start of ticks 12 and 4
 VSCLKSRC sclk_src 0 pulse(0 {vdd} {tick0+7*tick-0.05n} 0.1n 0.1n {5*tick-0.1n} {8*tick})
@@ -73,28 +84,19 @@ CIQ iq 0 20f
 CFRAME frame 0 20f
 CVCM vcm 0 50f
 
-* records for the post
-BOUTD outd 0 v=v(sp)-v(sn)
+* records for the post; the output is read at the macro's pins, ahead of the next stage's own charge injection
+BOUTD outd 0 v=v(outp)-v(outn)
 BIND ind 0 v=v(siip)-v(siin)
 BQND qnd 0 v=v(sqip)-v(sqin)
 BWINDOW window 0 v=((time>=twanted) && (time<tflip)) ? 1 : (((time>=timage) && (time<tend)) ? 2 : 0)
 
-* A 0.5 ns step limit lets the trapezoidal integrator skip over the race inside
-* the kit flops at the slow corner, and the tick counter then jumps from 2 to 7.
 .option klu
-.tran 0.1n {tend+0.15u}
+.tran 1n {tend+0.15u}
 
 .control
 set num_threads=1
-save v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd) v(vdda) i(VVDDA) i(VVDDD)
+save v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd)
 run
-meas tran ivdda avg i(VVDDA) from=0.6u to=7.1u
-meas tran ivddd avg i(VVDDD) from=0.6u to=7.1u
-meas tran supply avg v(vdda) from=0.6u to=7.1u
-let power_vdda_uw = -1e6*supply*ivdda
-let power_vddd_uw = -1e6*supply*ivddd
-let power_uw = power_vdda_uw + power_vddd_uw
-print power_uw power_vdda_uw power_vddd_uw
 set wr_singlescale
 set wr_vecnames
 wrdata dqs.dat v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd)

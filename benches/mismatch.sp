@@ -76,7 +76,7 @@ BOUTD outd 0 v=v(outp)-v(outn)
 BWINDOW window 0 v=((time>=tstart) && (time<tend)) ? 1 : 0
 
 .option klu
-.tran 0.1n {tend+0.15u}
+.tran 1n {tend+0.15u}
 
 .control
 set num_threads=1

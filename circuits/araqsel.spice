@@ -19,10 +19,7 @@ XANALOG VDDA VSS IIP IIN QIP QIN OUTP OUTN VCM IBIAS TRIM0 TRIM1 TRIM2 TRIM3
 + MUX_I MUX_A MUX_B CM1 CM2
 + araqsel_analog
 
-* estimated wire loads of the phase buses until drawn
-CwAZ_I AZ_I VSS 15f
-CwBP_A BP_A VSS 15f
-CwBP_B BP_B VSS 15f
+* estimated wire loads of the framing outputs until drawn
 CwIQ IQ VSS 10f
 CwFRAME FRAME VSS 10f
 .ends araqsel

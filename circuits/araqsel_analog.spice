@@ -39,4 +39,7 @@ CwIB_I IB_I VSS 20f
 CwIB_Q IB_Q VSS 20f
 CwIBIAS IBIAS VSS 30f
 CwVCM VCM VSS 40f
+CwAZ_I AZ_I VSS 15f
+CwBP_A BP_A VSS 15f
+CwBP_B BP_B VSS 15f
 .ends araqsel_analog

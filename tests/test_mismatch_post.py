@@ -13,17 +13,30 @@ def table_with(tmp_path, **options):
 
 
 @pytest.mark.parametrize("bank_a, bank_b", [(3e-3, -1e-3), (-1e-3, 3e-3)])
-def test_known_offsets(tmp_path, bank_a, bank_b):
+def test_both_banks_keep_their_own_signed_offset(tmp_path, bank_a, bank_b):
     values = mismatch_post.offsets(table_with(tmp_path, offsets=(2e-3, bank_a, bank_b)))
-    assert values["offset_i_mv"] == pytest.approx(2.0, abs=1e-6)
-    assert values["offset_q_mv"] == pytest.approx(1.0, abs=1e-6)
-    assert values["offset_q_alternating_mv"] == pytest.approx(1e3 * (bank_a - bank_b) / 2, abs=1e-6)
+    assert values["offset_i_mv"] == pytest.approx([2.0], abs=1e-6)
+    assert values["offset_q_mv"] == pytest.approx([1e3 * bank_a, 1e3 * bank_b], abs=1e-6)
 
 
-def test_negative_offset_keeps_its_sign(tmp_path):
+def test_dc_only_offset_is_equal_in_both_banks(tmp_path):
     values = mismatch_post.offsets(table_with(tmp_path, offsets=(-4e-3, 0.5e-3, 0.5e-3)))
-    assert values["offset_i_mv"] == pytest.approx(-4.0, abs=1e-6)
-    assert values["offset_q_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert values["offset_i_mv"] == pytest.approx([-4.0], abs=1e-6)
+    assert values["offset_q_mv"] == pytest.approx([0.5, 0.5], abs=1e-6)
+
+
+def test_chopped_offset_appears_with_opposite_signs(tmp_path):
+    # an fs/2 offset that a bank average over both banks would cancel
+    values = mismatch_post.offsets(table_with(tmp_path, offsets=(0.0, 2.5e-3, -2.5e-3)))
+    assert values["offset_q_mv"] == pytest.approx([2.5, -2.5], abs=1e-6)
+
+
+def test_printed_lines(tmp_path, monkeypatch, capsys):
+    table_with(tmp_path, offsets=(1e-3, 2e-3, -3e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mismatch_post.main() == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[:3] == ["offset_i_mv = 1.0000", "offset_q_mv = 2.0000", "offset_q_mv = -3.0000"]
 
 
 def test_short_record_fails(tmp_path):
@@ -32,6 +45,15 @@ def test_short_record_fails(tmp_path):
     synthetic_dqs.write_table(tmp_path / "mismatch.dat", table)
     with pytest.raises(pairing.PairingError):
         mismatch_post.offsets(tmp_path / "mismatch.dat")
+
+
+def test_garbled_table_fails(tmp_path, monkeypatch):
+    path = table_with(tmp_path)
+    lines = path.read_text().split("\n")
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mismatch_post.main() == 1
 
 
 def test_missing_table_fails(tmp_path, monkeypatch):
