@@ -99,36 +99,4 @@ XHBT_N B_TOP_N HLD_B BOP VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.
 XHBB_P B_BOT_P HLD_B BIP VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XHBB_N B_BOT_N HLD_B BIN VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* met3 plate parasitic, estimated at 10 % until the core is extracted
-CwMIP I_TOP_P VSS 50f
-CwMIN I_TOP_N VSS 50f
-CwMAP A_TOP_P VSS 50f
-CwMAN A_TOP_N VSS 50f
-CwMBP B_TOP_P VSS 50f
-CwMBN B_TOP_N VSS 50f
-
-* estimated wire loads until drawn
-CwIIP IIP VSS 30f
-CwIIN IIN VSS 30f
-CwQIP QIP VSS 30f
-CwQIN QIN VSS 30f
-CwITP I_TOP_P VSS 10f
-CwITN I_TOP_N VSS 10f
-CwATP A_TOP_P VSS 10f
-CwATN A_TOP_N VSS 10f
-CwBTP B_TOP_P VSS 10f
-CwBTN B_TOP_N VSS 10f
-CwAIP AIP VSS 8f
-CwAIN AIN VSS 8f
-CwABP A_BOT_P VSS 8f
-CwABN A_BOT_N VSS 8f
-CwBBP B_BOT_P VSS 8f
-CwBBN B_BOT_N VSS 8f
-CwBIP BIP VSS 8f
-CwBIN BIN VSS 8f
-CwAOP AOP VSS 15f
-CwAON AON VSS 15f
-CwBOP BOP VSS 15f
-CwBON BON VSS 15f
-CwVCM VCM VSS 20f
 .ends araqsel_core
