@@ -95,7 +95,8 @@ proc line_of {side role} {
 }
 
 # capacitor array: bank b, bank a, i, i, bank a, bank b outward from the axis on each side,
-# two rows of units with a ring of dummies around them
+# two rows of units with a ring of dummies around them. the met3 bottom plate takes the driven
+# net and the capm top plate the ota side, in the schematic's terminal order.
 set columns {btop atop itop itop atop btop}
 array set plates {itop ain atop abot btop bbot}
 
