@@ -3,11 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all build rtl cosim test signoff layout dr1 dr2 dr4 clean
+.PHONY: all build rtl cosim test signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 crossings clean
 
 all: build
 
-build: rtl cosim
+build: rtl cosim layout
 
 rtl cosim:
 	$(MAKE) -f rtl/build.mk $@
@@ -31,6 +31,8 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/araqsel_core.tcl < /dev/null > magic.log 2>&1
 	test -s build/layout/araqsel_core.gds
+
+picture: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/araqsel_core.gds -rd png=doc/araqsel_core_layout.png -rd lyp=$(LYP) -r layout/picture.py
 
 # design-review runs, recorded under records/ with the command that made them
@@ -40,6 +42,15 @@ dr1: build
 
 dr2: build
 	$(PYTHON) -m araqsel.record dr2 -- $(SIGNOFF) sim $(CONFIG) headroom --corner slow -j 1 --out build/records/dr2
+
+dr3: build
+	$(PYTHON) -m araqsel.record dr3 -- $(SIGNOFF) sim $(CONFIG) dqs --corner tt,slow,fast -D reltol=1e-4 -j $(JOBS) --out build/records/dr3
+
+dr6: build
+	$(PYTHON) -m araqsel.record dr6 -- $(SIGNOFF) sim $(CONFIG) dqs --corner slow --at cmshift=-0.05,0.05 -j $(JOBS) --out build/records/dr6
+
+crossings: build
+	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings
 
 dr4: build
 	$(PYTHON) -m araqsel.record dr4 --cpu --parallel 4 -- $(SIGNOFF) sim $(CONFIG) BENCH --corner CORNER -j 2 --out build/records/dr4
