@@ -53,7 +53,7 @@ crossings: build
 	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings
 
 dr4: build
-	$(PYTHON) -m araqsel.record dr4 --cpu --parallel 4 -- $(SIGNOFF) sim $(CONFIG) BENCH --corner CORNER -j 2 --out build/records/dr4
+	$(PYTHON) -m araqsel.record dr4 --cpu --parallel 4 -- $(SIGNOFF) -j 2
 
 clean:
 	rm -rf build

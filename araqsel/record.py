@@ -8,13 +8,25 @@ import subprocess
 import sys
 import tempfile
 
-BENCHES = {
-    "dqs": ["tt", "slow", "fast"],
-    "mismatch": ["tt"],
-    "bias": ["tt", "slow", "fast"],
-    "startup": ["tt", "slow", "fast"],
-    "stability": ["tt", "slow", "fast"],
-}
+MODELS = "signoff/araqsel.toml"
+CORE = "signoff/araqsel_core.toml"
+CORNERS = ["tt", "slow", "fast"]
+
+# every bench and check of the sign-off run, so the pieces add up to the whole run
+BENCHES = [
+    (MODELS, "dqs", CORNERS),
+    (MODELS, "macro", ["tt"]),
+    (MODELS, "mismatch", ["tt"]),
+    (MODELS, "bias", CORNERS),
+    (MODELS, "startup", CORNERS),
+    (MODELS, "stability", CORNERS),
+    (CORE, "core", CORNERS),
+]
+CHECKS = [
+    (MODELS, "faults"),
+    (CORE, "lock,drc,lvs,pex"),
+    (CORE, "faults"),
+]
 
 
 def run_timed(command):
@@ -40,10 +52,27 @@ def git_revision():
     return result.stdout.strip() or "unknown"
 
 
+def sign_off_runs(command, name):
+    """The sign-off split into runs: command is the signoff program and its options."""
+    program, extra = command[0], command[1:]
+    runs = []
+    for config, bench, corners in BENCHES:
+        for corner in corners:
+            out = f"build/records/{name}/{bench}-{corner}"
+            runs.append((f"{bench} {corner}",
+                         [program, "sim", config, bench, "--corner", corner, *extra, "--out", out]))
+    for config, only in CHECKS:
+        label = f"{os.path.basename(config).removesuffix('.toml')} {only}"
+        out = f"build/records/{name}/{label.replace(' ', '-').replace(',', '-')}"
+        runs.append((label, [program, "run", config, "--only", only, *extra, "--out", out]))
+    return runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("name")
-    parser.add_argument("--cpu", action="store_true", help="expand BENCH and CORNER over every bench")
+    parser.add_argument("--cpu", action="store_true",
+                        help="run every bench and check of the sign-off apart, with the command's signoff and options")
     parser.add_argument("--directory", default="records")
     parser.add_argument("--parallel", type=int, default=1, help="runs side by side")
     argv = list(sys.argv[1:] if argv is None else argv)
@@ -55,15 +84,7 @@ def main(argv=None):
     if not command:
         parser.error("no command given")
 
-    runs = []
-    if options.cpu:
-        for bench, corners in BENCHES.items():
-            for corner in corners:
-                runs.append((f"{bench} {corner}", [
-                    part.replace("BENCH", bench).replace("CORNER", corner).replace("/dr4", f"/dr4/{bench}-{corner}")
-                    for part in command]))
-    else:
-        runs.append((options.name, command))
+    runs = sign_off_runs(command, options.name) if options.cpu else [(options.name, command)]
 
     os.makedirs(options.directory, exist_ok=True)
     path = os.path.join(options.directory, f"{options.name}.txt")

@@ -28,13 +28,14 @@ def test_missing_program_fails(tmp_path):
 
 
 def test_side_by_side_runs_keep_their_own_time(tmp_path, monkeypatch):
-    monkeypatch.setattr(record, "BENCHES", {"busy": ["tt"], "idle": ["tt"]})
+    monkeypatch.setattr(record, "BENCHES", [("config.toml", "busy", ["tt"]), ("config.toml", "idle", ["tt"])])
+    monkeypatch.setattr(record, "CHECKS", [])
     busy = f"{sys.executable} -c 'x = 0\nfor i in range(6_000_000): x += i'"
     idle = f"{sys.executable} -c 'import time; time.sleep(1.0)'"
     script = tmp_path / "pick.sh"
-    script.write_text(f'if [ "$1" = busy ]; then {busy}; else {idle}; fi\n')
-    status = record.main(["pair", "--cpu", "--parallel", "2", "--directory", str(tmp_path), "--",
-                          "sh", str(script), "BENCH"])
+    script.write_text(f'#!/bin/sh\nif [ "$3" = busy ]; then {busy}; else {idle}; fi\n')
+    script.chmod(0o755)
+    status = record.main(["pair", "--cpu", "--parallel", "2", "--directory", str(tmp_path), "--", str(script)])
     assert status == 0
     rows = {}
     for line in (tmp_path / "pair.txt").read_text().splitlines():
@@ -43,3 +44,11 @@ def test_side_by_side_runs_keep_their_own_time(tmp_path, monkeypatch):
             rows[cells[1]] = float(cells[3])
     assert rows["busy tt"] > 0.2
     assert rows["idle tt"] < 0.5 * rows["busy tt"]
+
+
+def test_sign_off_runs_cover_every_bench_and_check():
+    runs = dict(record.sign_off_runs(["signoff", "-j", "2"], "dr4"))
+    assert runs["dqs slow"] == ["signoff", "sim", "signoff/araqsel.toml", "dqs", "--corner", "slow", "-j", "2",
+                                "--out", "build/records/dr4/dqs-slow"]
+    assert runs["araqsel_core faults"][:5] == ["signoff", "run", "signoff/araqsel_core.toml", "--only", "faults"]
+    assert len(runs) == sum(len(corners) for _, _, corners in record.BENCHES) + len(record.CHECKS)
