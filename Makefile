@@ -46,6 +46,9 @@ dr2: build
 dr3: build
 	$(PYTHON) -m araqsel.record dr3 -- $(SIGNOFF) sim $(CONFIG) dqs --corner tt,slow,fast -D reltol=1e-4 -j $(JOBS) --out build/records/dr3
 
+dr5: build
+	$(PYTHON) -m araqsel.record dr5 -- $(SIGNOFF) sim $(CONFIG) settling --corner tt,slow,fast -j 3 --out build/records/dr5
+
 dr6: build
 	$(PYTHON) -m araqsel.record dr6 -- $(SIGNOFF) sim $(CONFIG) dqs --corner slow --at cmshift=-0.05,0.05 -j $(JOBS) --out build/records/dr6
 
