@@ -33,31 +33,31 @@ XTC11 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XTC12 TAIL CMCTL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb tail unit
 
 * input pair
-XIP DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l=0.6 for output resistance, gm about 530 uS at 28 uA
-XIN DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XIP
+XIP DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 53 um2 for 0.75 mV of output offset sigma, w/l 44 keeps its vgs for the fast corner
+XIN DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XIP
 
 * nmos cascodes
-XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide for low vdsat at VCM - 0.2 V, short to keep its source pole high
-XCN OUTP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XCP
+XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ vdsat near 60 mV for VCM - 0.2 V at the fast corner, short to keep its source pole high
+XCN OUTP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ matches XCP
 
 * pmos cascode loads
-XLP PP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA at low vdsat, l=1 for output resistance
-XLN PN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XLP
+XLP PP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 30 uA at low vdsat, 240 um2 at 0.7 of the pair's gm for 0.26 mV of offset
+XLN PN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches XLP
 XKP OUTP VCP PP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at VCM + 0.2 V
 XKN OUTN VCP PN VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XKP
 
 * load gate bias, a scaled copy of one load branch
 XSB VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference unit, 2.5 uA
 XBK VBP VCP XB VDDA sky130_fd_pr__pfet_01v8 w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ load cascode scaled by 1/12
-XBL XB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ load scaled by 1/12
+XBL XB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load scaled by 1/12
 
 * pmos cascode gate
 XSC VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.8 uA, l=1.7 sets the current below one unit
 XDC VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, so its vgs exceeds the cascode's by the load vds
 
 * nmos cascode gate, referred to the tail node
-XSN VCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.4 uA from the load gate
-XDN VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ vgs above the cascode's by the pair vdsat plus 0.1 V
+XSN VCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.2 uA from the load gate, at the load's length
+XDN VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ vgs above the cascode's by the pair vdsat plus 0.1 V
 
 * output short for the open-loop ticks
 XSH OUTP SHORT OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm, pulls the outputs together within a tick
