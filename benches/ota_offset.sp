@@ -71,7 +71,7 @@ let offset = (v(bop) - v(bon)) * 1e3
 echo "output_offset_mv = $&offset"
 set offset = "$&offset"
 
-* each device's threshold is moved by 1 mV; the output shift times its pelgrom sigma is its share
+* each device's threshold is moved by 1 mV, and the output shift times its pelgrom sigma is its share
 * the bank that holds across ota q in the other half of the frame sees the same offset inverted
 set step = 1e-3
 set total = 0
