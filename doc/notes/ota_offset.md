@@ -42,6 +42,6 @@ The OTA current is unchanged (60 uA tail), and both OTAs draw 236 uW at the typi
 
 ## Testbenches
 
-ota_offset prints output_offset_mv (the offset of the sample at hand, zero without mismatch), offset_share_DEVICE_mv for every transistor of OTA Q except its switches, and output_offset_sigma_mv. Charge injection of the switches is not in this table; the mismatch testbench includes it.
+ota_offset prints output_offset_mv (the offset of the sample at hand, zero without mismatch), offset_share_DEVICE_mv for every transistor of OTA Q except its switches, and output_offset_sigma_mv. Charge injection of the switches is not in this table, but the mismatch testbench includes it.
 
 ota_settling runs one sample from an operating point with every node tied through a switch, then stretches the I and Q windows to 16 ticks and reads each window's final value at its end. It prints settling_error_i_pct and settling_error_q_pct at the sampling tick (5 ticks in), settling_time_i_ns and settling_time_q_ns, and the OTA outputs as the hold starts (hold_start_i_mv, hold_start_q_mv). The common-mode feedback starts from its reset state, so the common-mode error that it builds up over many periods is not in this run.
