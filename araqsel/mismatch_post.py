@@ -31,9 +31,16 @@ def offsets(path):
     # bank a takes the even samples and bank b the odd ones
     bank_a = [pair.q_value for pair in pairs if pair.phase % 2 == 0]
     bank_b = [pair.q_value for pair in pairs if pair.phase % 2 == 1]
+    offset_a = 1e3 * float(np.mean(bank_a))
+    offset_b = 1e3 * float(np.mean(bank_b))
+    # The worse bank keeps its sign, so that the 3-sigma statistic over samples
+    # sees both tails of the chopped offset instead of a folded magnitude.
+    worse = offset_a if abs(offset_a) >= abs(offset_b) else offset_b
     return {
-        "offset_i_mv": [1e3 * float(np.mean(i_values))],
-        "offset_q_mv": [1e3 * float(np.mean(bank_a)), 1e3 * float(np.mean(bank_b))],
+        "offset_i_mv": 1e3 * float(np.mean(i_values)),
+        "offset_q_mv": worse,
+        "offset_q_bank_a_mv": offset_a,
+        "offset_q_bank_b_mv": offset_b,
     }
 
 
@@ -47,9 +54,8 @@ def main():
     except (pairing.PairingError, ValueError) as error:
         print(f"mismatch_post: {error}", file=sys.stderr)
         return 1
-    for name, numbers in values.items():
-        for value in numbers:
-            print(f"{name} = {value:.4f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

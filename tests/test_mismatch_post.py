@@ -12,23 +12,28 @@ def table_with(tmp_path, **options):
     return path
 
 
-@pytest.mark.parametrize("bank_a, bank_b", [(3e-3, -1e-3), (-1e-3, 3e-3)])
-def test_both_banks_keep_their_own_signed_offset(tmp_path, bank_a, bank_b):
+@pytest.mark.parametrize("bank_a, bank_b, worse", [
+    (3e-3, -1e-3, 3.0), (-1e-3, 3e-3, 3.0), (-3e-3, 1e-3, -3.0), (1e-3, -3e-3, -3.0)])
+def test_worse_bank_keeps_its_sign(tmp_path, bank_a, bank_b, worse):
     values = mismatch_post.offsets(table_with(tmp_path, offsets=(2e-3, bank_a, bank_b)))
-    assert values["offset_i_mv"] == pytest.approx([2.0], abs=1e-6)
-    assert values["offset_q_mv"] == pytest.approx([1e3 * bank_a, 1e3 * bank_b], abs=1e-6)
+    assert values["offset_i_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert values["offset_q_mv"] == pytest.approx(worse, abs=1e-6)
+    assert values["offset_q_bank_a_mv"] == pytest.approx(1e3 * bank_a, abs=1e-6)
+    assert values["offset_q_bank_b_mv"] == pytest.approx(1e3 * bank_b, abs=1e-6)
 
 
 def test_dc_only_offset_is_equal_in_both_banks(tmp_path):
     values = mismatch_post.offsets(table_with(tmp_path, offsets=(-4e-3, 0.5e-3, 0.5e-3)))
-    assert values["offset_i_mv"] == pytest.approx([-4.0], abs=1e-6)
-    assert values["offset_q_mv"] == pytest.approx([0.5, 0.5], abs=1e-6)
+    assert values["offset_i_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert values["offset_q_mv"] == pytest.approx(0.5, abs=1e-6)
 
 
-def test_chopped_offset_appears_with_opposite_signs(tmp_path):
-    # an fs/2 offset that a bank average over both banks would cancel
-    values = mismatch_post.offsets(table_with(tmp_path, offsets=(0.0, 2.5e-3, -2.5e-3)))
-    assert values["offset_q_mv"] == pytest.approx([2.5, -2.5], abs=1e-6)
+def test_chopped_offset_is_not_averaged_away(tmp_path):
+    # an fs/2 offset that an average over both banks would cancel
+    values = mismatch_post.offsets(table_with(tmp_path, offsets=(0.0, -2.5e-3, 2.5e-3)))
+    assert abs(values["offset_q_mv"]) == pytest.approx(2.5, abs=1e-6)
+    assert values["offset_q_bank_a_mv"] == pytest.approx(-2.5, abs=1e-6)
+    assert values["offset_q_bank_b_mv"] == pytest.approx(2.5, abs=1e-6)
 
 
 def test_printed_lines(tmp_path, monkeypatch, capsys):
@@ -36,7 +41,8 @@ def test_printed_lines(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert mismatch_post.main() == 0
     lines = capsys.readouterr().out.split("\n")
-    assert lines[:3] == ["offset_i_mv = 1.0000", "offset_q_mv = 2.0000", "offset_q_mv = -3.0000"]
+    assert lines[:4] == ["offset_i_mv = 1.0000", "offset_q_mv = -3.0000",
+                         "offset_q_bank_a_mv = 2.0000", "offset_q_bank_b_mv = -3.0000"]
 
 
 def test_short_record_fails(tmp_path):
