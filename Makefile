@@ -3,19 +3,30 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all build rtl cosim test signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 crossings clean
+.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 crossings clean
 
 all: build
+
+# python packages that the measurements and tests import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build: rtl cosim layout
 
 rtl cosim:
 	$(MAKE) -f rtl/build.mk $@
 
-test: build
+test: setup build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+dqs: setup build
+	$(SIGNOFF) sim $(CONFIG) dqs --corner tt -j 2 --out build/dqs
+
+signoff: setup build
 	$(SIGNOFF) run $(CONFIG)
 
 # drawn core: magic draws it from the kit's generators, klayout renders its picture
