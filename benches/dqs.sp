@@ -15,8 +15,9 @@ araqsel dqs: wanted then image tone, 32-sample coherent records, phase generator
 .param tclk=2n
 .param tick=6.25n
 .param tick0={tclk+5*tick}
-* wanted record, flip of the q tone at a zero of its sine, image record
-.param twanted={0.5/fin}
+* wanted record, flip of the q tone at a zero of its sine, image record; the wanted
+* record starts 2.7 us after reset, once VCM has recovered from the reset state
+.param twanted={2.5/fin}
 .param tflip={twanted+3.2u}
 .param timage={tflip+0.2u}
 .param tend={timage+3.2u}
