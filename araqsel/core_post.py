@@ -19,8 +19,6 @@ NAMES = {
     "q_input": "v(qnd)",
     "vcm": "v(vcm)",
 }
-# the multiplexer output is read 1 ns before the next stage opens
-READ_DELAY = -1e-9
 I_PINS, Q_PINS, NO_INPUT = 1, 2, 3
 SAMPLES_PER_FRAME = 4
 # 937.5 kHz at 10 MS/s is bin 3 of 32
@@ -138,7 +136,7 @@ def records(gains, sel):
 
 def figures(path, sel):
     table = pairing.read_table(path, list(NAMES.values()))
-    pairs = pairing.pair_samples(table, NAMES, READ_DELAY)
+    pairs = pairing.pair_samples(table, NAMES)
     check_start_up(table, frames(pairs))
     gains, idle = fit(pairs, sel)
     wanted, image = records(gains, sel)

@@ -18,8 +18,6 @@ NAMES = {
     "window": "v(window)",
 }
 SLOTS = (("i", 1), ("q", 2))
-# the sampler's own edges kick the output, so it is read 1 ns before the clock falls
-READ_DELAY = -1e-9
 # the next stage holds its sample from shortly after the fall until it reconnects
 HELD_DELAY = 2e-9
 # the phases leave d_cosim 1 ns after the clock edge that starts tick 7
@@ -63,7 +61,7 @@ def figures(path):
 
         edge = last_before(falls, time[inside][0])
         previous = last_before(falls, edge)
-        sample = at("output", edge + READ_DELAY)
+        sample = at("output", edge + pairing.READ_DELAY)
         step = sample - at("held", previous + HELD_DELAY)
         if abs(step) < LEAST_STEP:
             raise SettlingError(f"the {slot.upper()} slot steps by {step:.3f} V, not full scale")

@@ -2,6 +2,7 @@ araqsel settling: I and Q slots after a 0.76 V step on the next stage, phase gen
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/araqsel_analog.spice
 .include $ROOT/benches/cosim/araqsel_phase_gen_cosim.spice
+.include $ROOT/benches/next_stage.sp
 
 * With SEL 1 and I = -Q at full scale, every output slot of sample 0 is the opposite of the
 * slot before it, so the next stage holds -0.38 V when the I slot opens and +0.38 V when the
@@ -72,20 +73,7 @@ XANALOG vdda 0 iip iin qip qin outp outn vcm ibias trim0 trim1 trim2 trim3
 * open during each pause
 VSCLKSRC sclk_run 0 pulse(0 {vdd} {tick0+7*tick-0.05n} 0.1n 0.1n {5*tick-0.1n} {8*tick})
 BSCLKSRC sclk_src 0 v=((time < freeze_i) || ((time >= resume) && (time < freeze_q))) ? v(sclk_run) : 0
-XSCLKB sclk_src 0 0 vbench vbench sclk_b sky130_fd_sc_hd__inv_2
-XSCLK sclk_b 0 0 vbench vbench sclk sky130_fd_sc_hd__inv_2
-XSNP outp sclk sp 0 sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSPP outp sclk_b sp vbench sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSNN outn sclk sn 0 sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSPN outn sclk_b sn vbench sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCSP1 sp vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSP2 sp vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSP3 sp vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSP4 sp vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSN1 sn vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSN2 sn vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSN3 sn vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCSN4 sn vcmb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+XNEXT outp outn sclk_src sclk vbench vcmb sp sn next_stage
 
 * loads of the framing outputs and the vcm pin
 CIQ iq 0 20f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was shown by a concrete failing case. A second reading of the plan added R1 and R2. The table records the fix taken and the run or test that covers it. A run named here is a make target whose output is kept under ``records/``, failures included.
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was shown by a concrete failing case. A second reading of the plan added R1 and R2, the review of the changed plan added C1 to C4, and R3 to R6 were found in the first corner and layout runs. The table records the fix taken and the run or test that covers it. A run named here is a make target whose output is kept under ``records/``, failures included.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,22 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The agreement row would compare a 95 dB mismatch leak with the transient's numerical floor.
      - serious
      - The agreement runs drive the I pair through 1 kOhm and the Q pair through 100 Ohm, and the model runs noise-free.
-     - Belongs to the model and its agreement bench, which are not built yet (listed in ``signoff/pending``).
+     - ``make dr3`` repeats the dqs bench at reltol=1e-4 at tt, slow and fast. The model and its agreement bench are not built yet (listed in ``signoff/pending``).
    * - DR4
      - Six dqs runs, 30 mismatch samples and the faults reach 186 to 380 CPU-minutes against 150.
      - serious
-     - The mismatch bench runs the phase generator's RTL through d_cosim. The CPU time of every bench is measured.
-     - ``make dr4`` records the CPU time of each bench at each of its corners.
+     - The dqs, mismatch, core and settling benches run the phase generator's RTL through d_cosim, and only the macro bench simulates its kit cells.
+     - ``make dr4`` records the CPU time of every bench at each of its corners and of every other check and fault of both configurations.
    * - DR5
      - With a 20 uA tail a 0.76 V step needs 31 ns of the 31.25 ns hold window at the slow corner.
      - moderate
      - 60 uA tail per OTA.
-     - The dqs bench at the slow corner (SEL 1 places the full step on the output). A dedicated settling printout is not built yet.
+     - The settling bench (``make dr5``) prints the I-slot and Q-slot error at the next stage's sampling instant after a 0.76 V step, at tt, slow and fast.
    * - DR6
      - In hold the OTA input common mode moves by 0.85 times the source common-mode error.
      - moderate
      - Gain and headroom are held with the OTA input common mode at VCM +- 45 mV.
-     - ``make dr2``. A dqs run with the source common mode moved is not built yet.
+     - ``make dr2``, and ``make dr6`` (the dqs bench at the slow corner with the source common mode at VCM - 50 mV and VCM + 50 mV).
    * - DR7
      - The Q channel compares bank A with bank B, so skew between bp_a and bp_b leaks into the image.
      - moderate
@@ -66,12 +66,12 @@ The architecture was reviewed before design work by reviewers who had only the r
      - 32 flops at 160 MHz cost more than the 250 uW budgeted for the phase generator.
      - moderate
      - 320 uW budgeted.
-     - The dqs bench prints VDDD power apart (power_vddd_uw).
+     - The macro bench prints VDDD power apart (power_vddd_uw).
    * - DR12
      - Each OTA is open loop in its non-overlap ticks and would drift toward a rail.
      - moderate
      - A switch across each OTA's outputs is closed in those ticks (sh_i in ticks 5, 6 and 15, sh_q in tick 6).
-     - The dqs bench. The printout of the OTA output at the start of tick 7 is not built yet.
+     - The settling bench prints each OTA's differential output at the start of tick 7 (``make dr5``).
    * - R1
      - The image tone leaves two baseband products, at -1.5625 and +1.5625 MHz. Counting only the first, a 3 % gain step on the odd samples of both channels reads as perfect rejection while the true figure is 36.5 dB.
      - serious
@@ -80,5 +80,45 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - R2
      - The binding image-rejection rows could be met on the schematic core, so a layout that couples an input into a floating bank would pass.
      - serious
-     - The core gets a configuration of kind analog with DRC, LVS and the dqs bench on the extracted core at every corner, holding 38 dB there.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
+     - The core is drawn, and every bench of the models configuration simulates its extraction, so the image-rejection rows hold on the extracted core at every corner and both selections. The core's configuration of kind analog holds DRC, LVS and the core row (the image rejection left by the fitted path gains).
+     - ``signoff/araqsel_core.toml`` and the dqs bench in ``signoff/araqsel.toml``, both in CI.
+   * - C1
+     - With the kit-cell phase generator in every long transient, the sign-off with the extracted core and the faults reaches 220 to 295 CPU-minutes.
+     - serious
+     - The dqs, mismatch and core decks run the RTL in d_cosim without the 0.1 ns step limit. The layout fault is aimed at LVS.
+     - ``make dr4``, and the wall time of ``.ci/run``.
+   * - C2
+     - Averaging all Q samples cancels bank A's +alt against bank B's -alt, so offset_q hid a per-bank 3 sigma of about 6.8 mV.
+     - serious
+     - The mismatch post prints the worse bank's offset with its sign under offset_q_mv, and both banks beside it. The OTA input pair is 48/1.1 and its loads 120/2, for a predicted output sigma of 1.13 mV.
+     - ``tests/test_mismatch_post.py`` (both orders, a DC-only and an fs/2-only record, a garbled table), the 30-sample mismatch run in CI, and the ota_offset bench.
+   * - C3
+     - A 100 ps delay on bp_b leaves the model's image rejection near 77 dB, so the planned model fault cannot fail its row.
+     - moderate
+     - The model fault will be a slip in a schematic block that the fitted path gains see, such as bank B's multiplexer path wired straight.
+     - Not built yet: it waits for the model (listed in ``signoff/pending``).
+   * - C4
+     - A broken macro still draws about 480 uW, so a power-only bench passes it.
+     - moderate
+     - The macro bench measures the IQ period and high time and the FRAME period, and its post voids the power figure when one is off or the power window is not two frames. It also pairs the samples and prints gain and self-image.
+     - ``tests/test_macro_post.py``, and the macro bench at tt in CI.
+   * - R3
+     - The posts read the next stage's capacitor 1.5 ns after its sampler opened, so THD at the slow corner (-52.2 dBc) and the gain (+0.44 dB) carried that sampler's own charge injection.
+     - serious
+     - Every post reads OUTP - OUTN at the macro's pins 1 ns before the next stage's clock falls, with the next stage connected.
+     - ``tests/test_dqs_post.py`` and the dqs bench at every corner (doc/notes, next-stage read point).
+   * - R4
+     - In the first drawn core each bank's driven plate coupled 0.9 to 1.7 fF into the other banks' OTA-side plates, which cut the image rejection from about 120 dB to 61.6 dB at tt.
+     - moderate
+     - Driven and OTA-side nets leave the array on opposite sides, alternate columns are mirrored, and grounded metal4 shields run in the OTA-side gaps.
+     - The dqs bench and the core bench on the extracted core at every corner (doc/notes, coupling between the core's capacitor banks).
+   * - R5
+     - Both CMFB phases are high in reset, which ties the OTA outputs to VCM and holds VCM at 1.20 V instead of 0.99 V at tt. VCM needs about 2 us after reset to settle, and a dqs record taken during that time read 12 dB more THD at the slow corner.
+     - moderate
+     - The dqs and core records start after VCM has settled. The reset state itself is not changed yet.
+     - Listed in ``signoff/pending`` (vcm_reset_state).
+   * - R6
+     - The self-image reads -50.1 dBc at the slow corner (SEL 0), which is what a tracking delay of about 1.1 ns between the channels gives (mirror amplitude of half the tone's phase over that delay), against the 0.3 ns budget. The I capacitors' bottom plates are held by OTA I in auto-zero while they track, and the banks' go straight to VCM, so the I channel follows the input later.
+     - minor
+     - No row holds the self-image, and a delay common to a whole channel leaks nothing into the image. No trim was made: matching the delay would need about 2 kOhm more in each bank's bottom-plate path, which the 2 kOhm switch budget does not allow, and OTA I's output impedance does not track such a resistor over the corners.
+     - The dqs bench prints self_image_dbc at every corner.

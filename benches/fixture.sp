@@ -1,0 +1,37 @@
+* the testbench around the macro: supplies, clock, reset, select, trim and pin loads
+* tick 0 of the first sample starts at the fifth clock edge after reset release (tick0)
+
+.param vcm0={0.55*vdd}
+.param tclk=2n
+.param tick=6.25n
+.param tick0={tclk+5*tick}
+
+* supplies: macro apart from the testbench's own drivers
+VVDDA vdda 0 {vdd}
+VVDDD vddd 0 {vdd}
+VBENCH vbench 0 {vdd}
+VVCMB vcmb 0 {vcm0}
+
+* clock, reset and select through kit cells
+VCLKSRC clk_src 0 pulse({vdd} 0 {tclk} 0.1n 0.1n {tick/2-0.1n} {tick})
+XCLK clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
+VRSTSRC rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+XRST rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+VSELSRC sel_src 0 {sel*vdd}
+XSEL sel_src 0 0 vbench vbench sel sky130_fd_sc_hd__buf_2
+
+* static trim at mid-range
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 {vdd}
+VIBIAS ibias 0 {vdd/2}
+
+* next stage, open at the start of ticks 12 and 4
+VSCLKSRC sclk_src 0 pulse(0 {vdd} {tick0+7*tick-0.05n} 0.1n 0.1n {5*tick-0.1n} {8*tick})
+XNEXT outp outn sclk_src sclk vbench vcmb sp sn next_stage
+
+* loads of the framing outputs and the vcm pin
+CIQ iq 0 20f
+CFRAME frame 0 20f
+CVCM vcm 0 50f
