@@ -77,7 +77,7 @@ set step = 1e-3
 set total = 0
 set groups = ( nfet_01v8 nfet_01v8_lvt pfet_01v8 )
 set constants = ( $avt_n $avt_lvt $avt_p )
-set members_1 = ( xb1 xb2 xb3 xb4 xtf1 xtf2 xtf3 xtf4 xtf5 xtf6 xtf7 xtf8 xtf9 xtf10 xtf11 xtf12 xtc1 xtc2 xtc3 xtc4 xtc5 xtc6 xtc7 xtc8 xtc9 xtc10 xtc11 xtc12 xsb xsc )
+set members_1 = ( xb1 xb2 xb3 xb4 xtf1 xtf2 xtf3 xtf4 xtf5 xtf6 xtf7 xtf8 xtf9 xtf10 xtf11 xtf12 xtf13 xtf14 xtc1 xtc2 xtc3 xtc4 xtc5 xtc6 xtc7 xtc8 xtc9 xtc10 xtc11 xtc12 xtc13 xtc14 xsb xsc )
 set members_2 = ( xip xin xcp xcn xdn )
 set members_3 = ( xlp xln xkp xkn xbk xbl xdc xsn )
 
