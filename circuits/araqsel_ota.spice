@@ -41,7 +41,7 @@ XIP DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.1 ad=13.92 as=13.92 pd=
 XIN DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XIP
 
 * nmos cascodes
-XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ vdsat near 60 mV for VCM - 0.2 V at the fast corner, short to keep its source pole high, 4 fingers share the output drains
+XCP OUTN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ vdsat 58 mV at tt and 70 mV fast for the VCM - 0.2 V swing, short to keep its source pole high, 4 fingers share the output drains
 XCN OUTP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matches XCP
 
 * pmos cascode loads

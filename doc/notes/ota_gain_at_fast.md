@@ -12,13 +12,13 @@ whatever the supply, because VCM, the input and the output all move with it. At 
 
 ## Present sizes
 
-The input pair is 48/1.1 (its area is set by the offset of OTA Q), so its Vgs and output resistance stay close to those of the 24/0.6 pair. The NMOS cascode is 96/0.5, which lowers its vdsat to about 60 mV at tt, and XDN is 0.5/2.5, which sets the pair 0.09 to 0.10 V above its vdsat at every corner. The headroom testbench gives:
+The input pair is 48/1.1 (its area is set by the offset of OTA Q), so its Vgs and output resistance stay close to those of the 24/0.6 pair. The tail carries 70 uA (see "OTA hold settling at the slow corner"), 35 uA in each half. The NMOS cascode is 96/0.5 in 4 fingers, with a vdsat of 58 mV at tt and 70 mV at the fast corner, and XDN is 0.5/2.5, which sets the pair 0.08 to 0.09 V above its vdsat at every corner. The headroom testbench gives:
 
 | Case | Worst gain over VCM +- 0.2 V | Tail Vds - Vdsat |
 |---|---|---|
-| slow (ss, 1.62 V, -20 C) | 68.3 dB | 0.14 V |
-| tt | 66.8 dB | 0.25 V |
-| fast (ff, 1.98 V, 85 C) | 63.0 dB | 0.37 V |
-| ff, 1.62 V, 85 C | 60.2 dB | 0.20 V |
+| slow (ss, 1.62 V, -20 C) | 67.7 dB | 0.14 V |
+| tt | 66.2 dB | 0.25 V |
+| fast (ff, 1.98 V, 85 C) | 62.6 dB | 0.36 V |
+| ff, 1.62 V, 85 C | 60.3 dB | 0.19 V |
 
-The testbench prints the gain at VCM plus and minus 0.2 V as dc_gain_swing_hold_hi_db and dc_gain_swing_hold_lo_db. The crossing meets the gain budget by 0.2 dB, but the NMOS cascode of the low output is then only 42 mV above its vdsat, short of the 50 mV that the swing budget asks for (64 mV at the fast corner). Any loss of headroom at ff and 85 C, such as an output common mode above VCM, comes straight off that margin.
+The testbench prints the gain at VCM plus and minus 0.2 V as dc_gain_swing_hold_hi_db and dc_gain_swing_hold_lo_db. The crossing meets the gain budget by 0.3 dB, and the NMOS cascode of the low output is then 55 mV above its vdsat, against the 50 mV that the swing budget asks for (75 mV at the fast corner). With the 60 uA tail the crossing gave 60.2 dB and 42 mV, because the pair's Vgs was lower. An 80 uA tail with the same cascodes gave 59.9 dB at the crossing. Any loss of headroom at ff and 85 C, such as an output common mode above VCM, comes straight off that margin.

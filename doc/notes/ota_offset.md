@@ -18,30 +18,20 @@ The sum is 2.16 mV, which agrees with the 2.25 mV of the 30-sample run. The inpu
 
 ## Fix
 
-The input pair is 48/1.1 (53 um2) and the loads are 120/2 (240 um2). The load's gm stays near 0.7 of the pair's, so its share falls with its area. The load bias copy XBL and the NMOS cascode bias source XSN take the load's length, so that their currents keep the load's density. The testbench now gives:
+The input pair is 48/1.1 (53 um2). The loads are 140/2 (280 um2), in 14 fingers of 10/2 that carry 35 uA together. They were 120/2 at 30 uA until the tail was raised to 70 uA for the hold settling (see "OTA hold settling at the slow corner"). The load's gm stays near 0.7 of the pair's, so its share falls with its area. The load bias copy XBL and the NMOS cascode bias source XSN take the load's length, so that their currents keep the load's density. The testbench now gives:
 
 | Corner | Pair, each | Load, each | Output sigma |
 |---|---|---|---|
-| tt | 0.75 mV | 0.26 mV | 1.13 mV |
-| slow | 0.75 mV | 0.27 mV | 1.13 mV |
-| fast | 0.75 mV | 0.26 mV | 1.13 mV |
+| tt | 0.75 mV | 0.25 mV | 1.12 mV |
+| slow | 0.75 mV | 0.26 mV | 1.12 mV |
+| fast | 0.75 mV | 0.25 mV | 1.12 mV |
 
-The 30-sample mismatch run at the typical corner gives the fs/2 part of the Q offset a sigma of 1.18 mV (-2.03 to 2.24 mV) and the DC part 0.09 mV. Taken sample by sample, bank A (DC plus fs/2 part) has a mean of -0.02 mV and a sigma of 1.20 mV, so -3.61 to 3.57 mV at 3 sigma, and bank B (DC minus fs/2 part) has a mean of 0.04 mV and a sigma of 1.17 mV, so -3.48 to 3.55 mV.
+The 30-sample mismatch run at the typical corner (`signoff sim signoff/araqsel.toml mismatch --corner tt -j 2`) gives the fs/2 part of the Q offset a sigma of 1.08 mV (-2.38 to 2.63 mV) and the DC part 0.12 mV. Bank A (DC plus fs/2 part) has a mean of -0.24 mV and a sigma of 1.10 mV, so -3.54 to 3.05 mV at 3 sigma, and bank B (DC minus fs/2 part) has a mean of 0.22 mV and a sigma of 1.08 mV, so -3.02 to 3.47 mV. The I channel gives -0.11 to 0.11 mV. These figures are computed from the two offset_q_mv lines that the post prints for each sample. signoff did not judge the offset_q row in that run, because its 3-sigma statistic takes one value a sample.
 
-The larger pair has 255 fF of gate capacitance against 69 fF before, so the feedback factor of the hold falls from about 0.85 to about 0.65, and the loaded unity-gain frequency of the hold loops falls from 68 MHz to 46 MHz at every corner. The phase margin falls by 2 to 4 degrees in hold and by 9 degrees in auto-zero (83.0 to 74.4 degrees at tt), because the wider NMOS cascodes and the larger pair load the cascode source nodes. The worst is 66.4 degrees, in the Q hold with the multiplexer open at the slow corner. Settling is governed mostly by slewing, so the step still settles in time. The ota_settling testbench (next stage preset to the opposite full scale, 0.76 V step) gives:
+The larger pair has about 255 fF of gate capacitance against 69 fF before, so the feedback factor of the hold falls from about 0.85 to about 0.65. With the 60 uA tail the loaded unity-gain frequency of the hold loops fell from 68 MHz to 46 MHz at every corner, and the 0.76 V step no longer settled within 0.05 % at the slow corner. The 70 uA tail brings the loaded unity-gain frequency back to 50 to 52 MHz. The phase margin fell by 2 to 4 degrees in hold and by 9 degrees in auto-zero (83.0 to 74.4 degrees at tt), because the wider NMOS cascodes and the larger pair load the cascode source nodes. The worst is now 66.6 degrees, in the Q hold with the multiplexer open at the slow corner.
 
-| Corner | I slot, within 0.05 % after | I slot error at the sampling tick | Q slot, within 0.05 % after |
-|---|---|---|---|
-| slow | 29.0 ns (24.3 ns before) | -0.026 % | 26.4 ns (22.5 ns before) |
-| tt | 26.5 ns | -0.014 % | 24.2 ns |
-| fast | 24.6 ns | -0.014 % | 21.9 ns |
+Both OTAs still use one subcircuit, so OTA I carries the same larger pair. Its offset is auto-zeroed.
 
-The sampling tick is 31.25 ns after the hold starts. Both OTAs still use one subcircuit, so OTA I carries the same larger pair. Its offset is auto-zeroed and its I slot is the slower of the two slots.
+## Testbench
 
-The OTA current is unchanged (60 uA tail), and both OTAs draw 236 uW at the typical corner in the headroom testbench.
-
-## Testbenches
-
-ota_offset prints output_offset_mv (the offset of the sample at hand, zero without mismatch), offset_share_DEVICE_mv for every transistor of OTA Q except its switches, and output_offset_sigma_mv. Charge injection of the switches is not in this table, but the mismatch testbench includes it.
-
-ota_settling runs one sample from an operating point with every node tied through a switch, then stretches the I and Q windows to 16 ticks and reads each window's final value at its end. It prints settling_error_i_pct and settling_error_q_pct at the sampling tick (5 ticks in), settling_time_i_ns and settling_time_q_ns, and the OTA outputs as the hold starts (hold_start_i_mv, hold_start_q_mv). The common-mode feedback starts from its reset state, so the common-mode error that it builds up over many periods is not in this run.
+ota_offset prints output_offset_mv (the offset of the sample at hand, zero without mismatch), offset_share_DEVICE_mv for every transistor of OTA Q except its switches, and output_offset_sigma_mv. It also prints the gate capacitance and gm of one input device (pair_gate_ff, pair_gm_us) and the gm of one load (load_gm_us). Charge injection of the switches is not in this table, but the mismatch testbench includes it.
