@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 crossings clean
+.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset crossings clean
 
 all: build
 
@@ -55,13 +55,16 @@ dr2: build
 	$(PYTHON) -m araqsel.record dr2 -- $(SIGNOFF) sim $(CONFIG) headroom --corner slow -j 1 --out build/records/dr2
 
 dr3: build
-	$(PYTHON) -m araqsel.record dr3 -- $(SIGNOFF) sim $(CONFIG) dqs --corner tt,slow,fast -D reltol=1e-4 -j $(JOBS) --out build/records/dr3
+	$(PYTHON) -m araqsel.record dr3 -- $(SIGNOFF) sim $(CONFIG) dqs --corner tt,slow,fast --at sel=0 -D reltol=1e-4 -j $(JOBS) --out build/records/dr3
 
 dr5: build
 	$(PYTHON) -m araqsel.record dr5 -- $(SIGNOFF) sim $(CONFIG) settling --corner tt,slow,fast -j 3 --out build/records/dr5
 
 dr6: build
 	$(PYTHON) -m araqsel.record dr6 -- $(SIGNOFF) sim $(CONFIG) dqs --corner slow --at cmshift=-0.05,0.05 -j $(JOBS) --out build/records/dr6
+
+ota-offset: build
+	$(PYTHON) -m araqsel.record ota_offset -- $(SIGNOFF) sim $(CONFIG) ota_offset --corner tt,slow,fast -j 3 --out build/records/ota_offset
 
 crossings: build
 	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings

@@ -35,7 +35,7 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - DR5
      - With a 20 uA tail a 0.76 V step needs 31 ns of the 31.25 ns hold window at the slow corner.
      - moderate
-     - 60 uA tail per OTA.
+     - 60 uA tail per OTA, raised to 70 uA with a 0.5 pF capacitor from the NMOS cascode gate to the tail after the OTA was resized for offset (C2).
      - The settling bench (``make dr5``) prints the I-slot and Q-slot error at the next stage's sampling instant after a 0.76 V step, at tt, slow and fast.
    * - DR6
      - In hold the OTA input common mode moves by 0.85 times the source common-mode error.
