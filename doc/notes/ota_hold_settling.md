@@ -8,7 +8,7 @@ The settling testbench runs the whole analog part with the phase generator's RTL
 | step_i_v, step_q_v | step that each slot makes on the next stage |
 | ota_i_tick7_mv, ota_q_tick7_mv | output of each OTA as the I hold starts |
 
-The testbench takes its step in the 19th period after reset, so VCM has recovered from the reset state (see "VCM with both CMFB phases asserted"). It leaves TRIM at code 8 at every corner.
+The testbench takes its step in the 19th period after reset, so VCM has recovered from the reset state (see "VCM pulled up during reset"). It leaves TRIM at code 8 at every corner.
 
 ## Cause
 
