@@ -44,12 +44,17 @@ def run_timed(command):
         return process.returncode, log.read(), usage.ru_utime + usage.ru_stime
 
 
-def git_revision():
+def git_revision(directory="records"):
+    """The commit, marked dirty when anything but the records themselves differs from it."""
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{directory}"],
+                                 capture_output=True, text=True)
     except OSError:
         return "unknown"
-    return result.stdout.strip() or "unknown"
+    if commit.returncode != 0 or changes.returncode != 0 or not commit.stdout.strip():
+        return "unknown"
+    return commit.stdout.strip() + ("-dirty" if changes.stdout.strip() else "")
 
 
 def sign_off_runs(command, name):
@@ -91,7 +96,7 @@ def main(argv=None):
     failed = False
     lines = [
         f"Written by `make {options.name}` (araqsel/record.py); do not edit.",
-        f"Run on {datetime.date.today().isoformat()} at revision {git_revision()}.",
+        f"Run on {datetime.date.today().isoformat()} at revision {git_revision(options.directory)}.",
         "",
     ]
     table = ["| Run | Exit status | CPU seconds |", "|---|---|---|"]

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 
 from araqsel import record
@@ -52,3 +53,28 @@ def test_sign_off_runs_cover_every_bench_and_check():
                                 "--out", "build/records/dr4/dqs-slow"]
     assert runs["araqsel_core faults"][:5] == ["signoff", "run", "signoff/araqsel_core.toml", "--only", "faults"]
     assert len(runs) == sum(len(corners) for _, _, corners in record.BENCHES) + len(record.CHECKS)
+
+
+def repository(path):
+    for command in (["git", "init", "-q"], ["git", "config", "user.email", "x@y"], ["git", "config", "user.name", "x"]):
+        subprocess.run(command, cwd=path, check=True)
+    (path / "circuit.spice").write_text("* one\n")
+    (path / "records").mkdir()
+    (path / "records" / "old.txt").write_text("old\n")
+    subprocess.run(["git", "add", "-A"], cwd=path, check=True)
+    subprocess.run(["git", "commit", "-qm", "start"], cwd=path, check=True)
+
+
+def test_new_records_leave_the_revision_clean(tmp_path, monkeypatch):
+    repository(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "records" / "old.txt").write_text("new\n")
+    (tmp_path / "records" / "more.txt").write_text("new\n")
+    assert not record.git_revision().endswith("-dirty")
+
+
+def test_a_changed_source_marks_the_revision_dirty(tmp_path, monkeypatch):
+    repository(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "circuit.spice").write_text("* two\n")
+    assert record.git_revision().endswith("-dirty")
