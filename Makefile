@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset crossings clean
+.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset crossings crossings-dqs clean
 
 all: build
 
@@ -68,6 +68,11 @@ ota-offset: build
 
 crossings: build
 	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings
+
+# the dqs bench for SEL 0 at the two crossings with the least margin in make crossings:
+# the OTA gain at fast and hot with low supply, and the tail headroom with low passives at ss
+crossings-dqs: build
+	$(PYTHON) -m araqsel.record crossings_dqs -- $(SIGNOFF) sim benches/crossings.toml dqs --corner fast_low_supply,slow_low_passives -j 2 --out build/records/crossings_dqs
 
 dr4: build
 	$(PYTHON) -m araqsel.record dr4 --cpu --parallel 4 -- $(SIGNOFF) -j 2

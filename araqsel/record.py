@@ -12,7 +12,7 @@ MODELS = "signoff/araqsel.toml"
 CORE = "signoff/araqsel_core.toml"
 CORNERS = ["tt", "slow", "fast"]
 
-# every bench and check of the sign-off run, so the pieces add up to the whole run
+# every bench at each of its corners, then the whole sign-off run of each configuration
 BENCHES = [
     (MODELS, "dqs", CORNERS),
     (MODELS, "macro", ["tt"]),
@@ -22,11 +22,8 @@ BENCHES = [
     (MODELS, "stability", CORNERS),
     (CORE, "core", CORNERS),
 ]
-CHECKS = [
-    (MODELS, "faults"),
-    (CORE, "lock,drc,lvs,pex"),
-    (CORE, "faults"),
-]
+CONFIGURATIONS = [MODELS, CORE]
+WHOLE = "sign-off"
 
 
 def run_timed(command):
@@ -66,10 +63,10 @@ def sign_off_runs(command, name):
             out = f"build/records/{name}/{bench}-{corner}"
             runs.append((f"{bench} {corner}",
                          [program, "sim", config, bench, "--corner", corner, *extra, "--out", out]))
-    for config, only in CHECKS:
-        label = f"{os.path.basename(config).removesuffix('.toml')} {only}"
-        out = f"build/records/{name}/{label.replace(' ', '-').replace(',', '-')}"
-        runs.append((label, [program, "run", config, "--only", only, *extra, "--out", out]))
+    for config in CONFIGURATIONS:
+        configuration = os.path.basename(config).removesuffix(".toml")
+        out = f"build/records/{name}/{WHOLE}-{configuration}"
+        runs.append((f"{WHOLE} {configuration}", [program, "run", config, *extra, "--out", out]))
     return runs
 
 
@@ -107,8 +104,9 @@ def main(argv=None):
         table.append(f"| {label} | {status} | {seconds:.1f} |")
         lines += [f"$ {' '.join(run)}", output.rstrip(), f"exit status {status}, {seconds:.1f} CPU seconds", ""]
     if options.cpu:
-        total = sum(float(row.split("|")[3]) for row in table[2:])
-        table.append(f"| total | | {total:.1f} |")
+        # the benches are run again inside the whole runs, so only those add up
+        total = sum(seconds for (label, _), (_, _, seconds) in zip(runs, results) if label.startswith(WHOLE))
+        table.append(f"| whole sign-off, faults included | | {total:.1f} |")
     with open(path, "w") as handle:
         handle.write("\n".join(lines[:3] + table + [""] + lines[3:]) + "\n")
     print(f"record written to {path}")

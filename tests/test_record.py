@@ -30,7 +30,7 @@ def test_missing_program_fails(tmp_path):
 
 def test_side_by_side_runs_keep_their_own_time(tmp_path, monkeypatch):
     monkeypatch.setattr(record, "BENCHES", [("config.toml", "busy", ["tt"]), ("config.toml", "idle", ["tt"])])
-    monkeypatch.setattr(record, "CHECKS", [])
+    monkeypatch.setattr(record, "CONFIGURATIONS", [])
     busy = f"{sys.executable} -c 'x = 0\nfor i in range(6_000_000): x += i'"
     idle = f"{sys.executable} -c 'import time; time.sleep(1.0)'"
     script = tmp_path / "pick.sh"
@@ -51,8 +51,25 @@ def test_sign_off_runs_cover_every_bench_and_check():
     runs = dict(record.sign_off_runs(["signoff", "-j", "2"], "dr4"))
     assert runs["dqs slow"] == ["signoff", "sim", "signoff/araqsel.toml", "dqs", "--corner", "slow", "-j", "2",
                                 "--out", "build/records/dr4/dqs-slow"]
-    assert runs["araqsel_core faults"][:5] == ["signoff", "run", "signoff/araqsel_core.toml", "--only", "faults"]
-    assert len(runs) == sum(len(corners) for _, _, corners in record.BENCHES) + len(record.CHECKS)
+    assert runs["sign-off araqsel_core"] == ["signoff", "run", "signoff/araqsel_core.toml", "-j", "2",
+                                             "--out", "build/records/dr4/sign-off-araqsel_core"]
+    assert len(runs) == sum(len(corners) for _, _, corners in record.BENCHES) + len(record.CONFIGURATIONS)
+
+
+def test_total_counts_the_whole_runs_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(record, "BENCHES", [("config.toml", "busy", ["tt"])])
+    monkeypatch.setattr(record, "CONFIGURATIONS", ["config.toml"])
+    script = tmp_path / "work.sh"
+    script.write_text(f"#!/bin/sh\nif [ \"$1\" = run ]; then {sys.executable} -c 'x = 0\nfor i in range(6_000_000): x += i'; fi\n")
+    script.chmod(0o755)
+    assert record.main(["whole", "--cpu", "--directory", str(tmp_path), "--", str(script)]) == 0
+    rows = {}
+    for line in (tmp_path / "whole.txt").read_text().splitlines():
+        cells = [cell.strip() for cell in line.split("|")]
+        if len(cells) > 3 and cells[3].replace(".", "").isdigit():
+            rows[cells[1]] = float(cells[3])
+    assert rows["busy tt"] < 0.2
+    assert rows["whole sign-off, faults included"] == rows["sign-off config"] > 0.2
 
 
 def repository(path):
