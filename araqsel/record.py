@@ -87,13 +87,15 @@ def main(argv=None):
         parser.error("no command given")
 
     runs = sign_off_runs(command, options.name) if options.cpu else [(options.name, command)]
+    # the revision is taken before the runs, which may outlast a later commit
+    revision = git_revision(options.directory)
 
     os.makedirs(options.directory, exist_ok=True)
     path = os.path.join(options.directory, f"{options.name}.txt")
     failed = False
     lines = [
         f"Written by `make {options.name}` (araqsel/record.py); do not edit.",
-        f"Run on {datetime.date.today().isoformat()} at revision {git_revision(options.directory)}.",
+        f"Run on {datetime.date.today().isoformat()} at revision {revision}.",
         "",
     ]
     table = ["| Run | Exit status | CPU seconds |", "|---|---|---|"]
