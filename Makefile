@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset crossings crossings-dqs clean
+.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread crossings crossings-dqs clean
 
 all: build
 
@@ -65,6 +65,10 @@ dr6: build
 
 ota-offset: build
 	$(PYTHON) -m araqsel.record ota_offset -- $(SIGNOFF) sim $(CONFIG) ota_offset --corner tt,slow,fast -j 3 --out build/records/ota_offset
+
+# OTA Q's output offset over 100 fixed-seed mismatch samples at tt, a tighter estimate of its sigma than the 30 of the sign-off
+ota-offset-spread: build
+	$(PYTHON) -m araqsel.record ota_offset_spread -- $(SIGNOFF) sim $(CONFIG) ota_offset --corner tt --samples 100 -j $(JOBS) --out build/records/ota_offset_spread
 
 crossings: build
 	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings

@@ -26,12 +26,12 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The agreement row would compare a 95 dB mismatch leak with the transient's numerical floor.
      - serious
      - The agreement runs drive the I pair through 1 kOhm and the Q pair through 100 Ohm, and the model runs noise-free.
-     - ``make dr3`` repeats the dqs bench at reltol=1e-4 at tt, slow and fast. The model and its agreement bench are not built yet (listed in ``signoff/pending``).
+     - ``make dr3`` repeats the dqs bench for SEL 0 at reltol=1e-4 at tt, slow and fast. On the same design, ``make dr4`` ran it at reltol=1e-3 (the sign-off's): image rejection 76.56, 78.23 and 77.28 dB against 76.57, 78.14 and 77.19 dB, THD of the I channel -84.7, -86.6 and -79.3 dBc against -85.1, -86.5 and -80.1 dBc, and of the Q channel -92.5, -86.9 and -94.0 dBc against -93.7, -86.8 and -93.5 dBc. The image rejection moves by 0.1 dB or less, so the sign-off's reltol does not set it. The model and its agreement bench are not built yet (listed in ``signoff/pending``).
    * - DR4
      - Six dqs runs, 30 mismatch samples and the faults reach 186 to 380 CPU-minutes against 150.
      - serious
      - The dqs, mismatch, core and settling benches run the phase generator's RTL through d_cosim, and only the macro bench simulates its kit cells.
-     - ``make dr4`` records the CPU time of every bench at each of its corners and of every other check and fault of both configurations.
+     - ``make dr4`` records the CPU time of every bench at each of its corners and of both whole sign-off runs. At revision 4b0c6e8, with the extracted core: 8.5 to 8.8 CPU-minutes per dqs run, 20.7 for the macro bench, 39.0 for the 30 mismatch samples, 6.1 to 6.8 per core corner (both selections), and 117 CPU-minutes for the two whole runs with their faults (97.6 for the macro's configuration, 19.4 for the core's).
    * - DR5
      - With a 20 uA tail a 0.76 V step needs 31 ns of the 31.25 ns hold window at the slow corner.
      - moderate
@@ -86,11 +86,11 @@ The architecture was reviewed before design work by reviewers who had only the r
      - With the kit-cell phase generator in every long transient, the sign-off with the extracted core and the faults reaches 220 to 295 CPU-minutes.
      - serious
      - The dqs, mismatch and core decks run the RTL in d_cosim without the 0.1 ns step limit. The layout fault is aimed at LVS.
-     - ``make dr4``, and the wall time of ``.ci/run``.
+     - ``make dr4`` (117 CPU-minutes for both whole runs, faults included, at revision 4b0c6e8), and the wall time of ``.ci/run``.
    * - C2
      - Averaging all Q samples cancels bank A's +alt against bank B's -alt, so offset_q hid a per-bank 3 sigma of about 6.8 mV.
      - serious
-     - The mismatch post prints the worse bank's offset with its sign under offset_q_mv, and both banks beside it. The OTA input pair is 48/1.1 and its loads 120/2, for a predicted output sigma of 1.13 mV.
+     - The mismatch post prints the worse bank's offset with its sign under offset_q_mv, and both banks beside it. The OTA input pair is 48/1.1 and its loads 140/2, for a predicted output sigma of 1.12 mV.
      - ``tests/test_mismatch_post.py`` (both orders, a DC-only and an fs/2-only record, a garbled table), the 30-sample mismatch run in CI, and the ota_offset bench.
    * - C3
      - A 100 ps delay on bp_b leaves the model's image rejection near 77 dB, so the planned model fault cannot fail its row.
@@ -121,4 +121,4 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The self-image reads -50.1 dBc at the slow corner (SEL 0), which is what a tracking delay of about 1.1 ns between the channels gives (mirror amplitude of half the tone's phase over that delay), against the 0.3 ns budget. The I capacitors' bottom plates are held by OTA I in auto-zero while they track, and the banks' go straight to VCM, so the I channel follows the input later.
      - minor
      - No row holds the self-image, and a delay common to a whole channel leaks nothing into the image. No trim was made: matching the delay would need about 2 kOhm more in each bank's bottom-plate path, which the 2 kOhm switch budget does not allow, and OTA I's output impedance does not track such a resistor over the corners.
-     - The dqs bench prints self_image_dbc at every corner.
+     - The dqs bench prints self_image_dbc at every corner. In ``make dr4`` it reads -53.6 and -55.3 dBc at tt, -51.9 and -53.0 dBc at slow and -56.7 and -59.1 dBc at fast (SEL 0 and 1), and the macro bench with the kit-cell phase generator -54.0 dBc at tt.
