@@ -91,7 +91,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - Averaging all Q samples cancels bank A's +alt against bank B's -alt, so offset_q hid a per-bank 3 sigma of about 6.8 mV.
      - serious
      - The mismatch post prints the worse bank's offset with its sign under offset_q_mv, and both banks beside it. The OTA input pair is 48/1.1 and its loads 140/2, for a predicted output sigma of 1.12 mV.
-     - ``tests/test_mismatch_post.py`` (both orders, a DC-only and an fs/2-only record, a garbled table), the 30-sample mismatch run in CI, and the ota_offset bench.
+     - ``tests/test_mismatch_post.py`` (both orders, a DC-only and an fs/2-only record, a garbled table), the 30-sample mismatch run in CI, and the ota_offset bench. In that run's 30 samples with the extracted core (``make dr4`` at 4b0c6e8) each Q bank reaches 4.77 mV at 3 sigma, over the 4 mV budget, and the row reads 4.90 mV against 6 mV. OTA Q's output sigma over 100 samples is 1.05 mV against the 1.3 mV budget (``make ota-offset-spread``), so those 30 samples draw high; the bank budget stays listed in ``signoff/pending``.
    * - C3
      - A 100 ps delay on bp_b leaves the model's image rejection near 77 dB, so the planned model fault cannot fail its row.
      - moderate
@@ -106,12 +106,12 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The posts read the next stage's capacitor 1.5 ns after its sampler opened, so THD at the slow corner (-52.2 dBc) and the gain (+0.44 dB) carried that sampler's own charge injection.
      - serious
      - Every post reads OUTP - OUTN at the macro's pins 1 ns before the next stage's clock falls, with the next stage connected.
-     - ``tests/test_dqs_post.py`` and the dqs bench at every corner (doc/notes, next-stage read point).
+     - ``tests/test_dqs_post.py`` and the dqs bench at every corner (note: THD at the slow corner read from the next stage).
    * - R4
      - In the first drawn core each bank's driven plate coupled 0.9 to 1.7 fF into the other banks' OTA-side plates, which cut the image rejection from about 120 dB to 61.6 dB at tt.
      - moderate
      - Driven and OTA-side nets leave the array on opposite sides, alternate columns are mirrored, and grounded metal4 shields run in the OTA-side gaps.
-     - The dqs bench and the core bench on the extracted core at every corner (doc/notes, coupling between the core's capacitor banks).
+     - The dqs bench and the core bench on the extracted core at every corner (note: Coupling between the core's capacitor banks).
    * - R5
      - Both CMFB phases are high in reset, which ties the OTA outputs to VCM and holds VCM at 1.20 V instead of 0.99 V at tt. VCM needs about 2 us after reset to settle, and a dqs record taken during that time read 12 dB more THD at the slow corner.
      - moderate

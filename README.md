@@ -4,59 +4,74 @@ Araqsel is an analog double quadrature sampling (A-DQS) sample-and-hold pair for
 
 The I channel is an auto-zeroed flip-around sample-and-hold with half a period of delay. The Q channel has two capacitor banks that take turns, one tracking while the other holds, and the holding bank is connected across its OTA straight or crossed, so the OTA offset of the Q channel moves to fs/2. Both channels sample at the same instant, the fall of the I auto-zero phase. Each channel has a fully differential telescopic OTA with switched-capacitor common-mode feedback. A PTAT plus CTAT current reference with a 4-bit trim biases both OTAs, and a resistor divider sets VCM at 0.55 VDDA. A SystemVerilog phase generator, synthesised onto sky130_fd_sc_hd, makes every phase from a 160 MHz clock.
 
+The sampling core (selectors, the I capacitors and Q banks A and B, and their switches) is drawn in Magic from the kit's own device generators: unit MIM capacitors in common centroid with a ring of dummies, bank A and bank B sharing a centroid on each side, switches mirrored per side, and grounded metal4 shields between the capacitor banks' OTA-side plates. Its extraction (capacitance only) replaces the schematic core in every bench. The other blocks are schematic netlists with their junction areas and estimated wire loads.
+
 ```
-            +------------- araqsel_core ---------------+
- IIP IIN -->| selector --> I capacitors  <--> OTA I    |--+
- QIP QIN -->| selector --> Q bank A / B  <--> OTA Q    |--+--> araqsel_mux --> OUTP OUTN
-            +-------------------^----------------------+
-                                | phases, both polarities
- CLK RST_N SEL --> araqsel_phase_gen --> araqsel_drivers        IQ FRAME
+            +------ araqsel_core (drawn, extracted) ----+
+ IIP IIN -->| selectors --> I capacitors                 |<--> araqsel_ota (I) --+
+ QIP QIN -->| selectors --> Q bank A / bank B            |<--> araqsel_ota (Q) --+--> araqsel_mux --> OUTP OUTN
+            +------------------^--------------------------+
+                               | phases, both polarities
+ CLK RST_N SEL --> araqsel_phase_gen --> araqsel_drivers              IQ FRAME
  TRIM[3:0] --> araqsel_bias --> OTA tails, IBIAS
  VDDA --> araqsel_vcm --> VCM (bottom plates, CMFB, pin)
 ```
 
+![the drawn core](doc/araqsel_core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic netlists, with no layout extracted yet. The dqs and mismatch figures come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (revision 5420dc5, 40 minutes on 8 cores). The bias, start-up and stability figures come from `make dr4` on the same day (revision 609678b), which keeps its output in `records/dr4.txt`, and these blocks did not change between the two runs. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors).
+The figures below come from `make dr4` at revision 4b0c6e8 on 2026-12-23 (`records/dr4.txt`): its whole `signoff run` of each configuration, whose benches gave the same figures as the same benches run apart in that record. In every bench that holds the sampling core, the core is its extraction from the drawn layout and the other blocks are schematic (the bias and start-up benches hold the bias block alone); the phase generator is its RTL in d_cosim except in the macro bench, which simulates its kit cells. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Each dqs figure is read from OUTP - OUTN at the macro's pins 1 ns before the next stage's clock falls, with the next stage connected as the load.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Image rejection, SEL 0 and 1 | 38 dB or more | 88.0 and 88.0 dB | 80.3 and 80.2 dB | 92.3 and 92.3 dB |
-| THD of the I channel, worst SEL | -55 dBc or less | -63.1 dBc | -52.2 dBc (unmet) | -66.3 dBc |
-| THD of the Q channel, worst SEL | -55 dBc or less | -63.2 dBc | -52.0 dBc (unmet) | -70.3 dBc |
-| Power from both supplies | 1000 uW or less | 477 uW | | |
-| Offset of the I channel, 3 sigma of 30 samples | 6 mV or less | 0.08 mV | | |
-| Offset of the Q channel, 3 sigma of 30 samples | 6 mV or less | 0.25 mV | | |
-| Bias error after the 27 C trim, worst of 9 points | within 5 % | 1.77 % | 1.83 % | -1.39 % |
-| Bias start-up from the start of a 1 us ramp | 10 us or less | 3.95 us | 3.52 us | 3.89 us |
-| OTA phase margin in hold, I and Q | 60 degrees or more | 71.6 and 68.8 | 71.9 and 69.2 | 71.3 and 68.2 |
-| OTA phase margin in auto-zero | 60 degrees or more | 83.0 | 85.1 | 81.0 |
-| Common-mode loop phase margin, I and Q | 60 degrees or more | 84.4 and 84.2 | 84.2 and 84.1 | 85.2 and 85.1 |
+| Image rejection, SEL 0 and 1 (extracted core) | 38 dB or more, 45 dB goal at tt | 76.6 and 74.4 dB | 78.1 and 76.8 dB | 77.2 and 73.9 dB |
+| THD of the I channel, worse SEL (extracted core) | -55 dBc or less | -84.1 dBc | -81.9 dBc | -78.7 dBc |
+| THD of the Q channel, worse SEL (extracted core) | -55 dBc or less | -88.1 dBc | -86.6 dBc | -86.8 dBc |
+| Power from both supplies, kit-cell phase generator (extracted core) | 1000 uW or less | 519.6 uW | | |
+| Offset of the I channel, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -0.10 to 0.10 mV | | |
+| Offset of the Q channel, worse bank, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -4.59 to 4.90 mV | | |
+| Bias error after the 27 C trim, worst of 9 points (schematic bias block alone) | within 5 % | 1.77 % | 1.83 % | -1.39 % |
+| Bias start-up from the start of a 1 us ramp (schematic bias block alone) | 10 us or less | 3.95 us | 3.52 us | 3.89 us |
+| OTA phase margin in hold, I and Q (extracted core) | 60 degrees or more | 69.9 and 66.7 | 69.7 and 66.6 | 70.1 and 66.7 |
+| OTA phase margin in auto-zero (extracted core) | 60 degrees or more | 75.2 | 77.0 | 73.3 |
+| Common-mode loop phase margin, I and Q (extracted core) | 60 degrees or more | 83.4 and 83.1 | 83.5 and 83.2 | 83.9 and 83.5 |
+| Core image rejection from the fitted path gains, SEL 0 and 1 (extracted core) | 38 dB or more | 77.7 and 78.2 dB | 78.4 and 79.3 dB | 77.0 and 77.2 dB |
 
-The THD rows are not met at the slow corner, and the cause has not been found yet. The rows of the model, the agreement between model and transistors, and the logic's own bench and flow are not built yet. `signoff/pending` lists every open item with its reason. The offsets are the untrimmed 3-sigma spread of 30 fixed-seed samples, with the phase generator's RTL in d_cosim. The dqs power at tt is 477 uW in all, of which VDDD takes 129 uW.
+Other figures of the same runs, which no row holds: the gain from input to the pins is -0.021, -0.018 and -0.029 dB at tt, slow and fast, and the self-image (the wanted tone's own mirror) -53.6, -51.9 and -56.7 dBc for SEL 0, which a tracking delay of about 1 ns between the I and Q channels gives (design review R6). The macro bench at tt draws 390.4 uW from VDDA and 129.3 uW from VDDD, and with the kit-cell phase generator it reads a gain of -0.022 dB, a self-image of -54.0 dBc and THD of -72.4 and -79.4 dBc: the kit cells raise the I channel's error floor by about 10 dB against the RTL runs, most likely through the later rise of az_i after trk_i, which no run has confirmed yet (note: Error floor of the I channel with the kit-cell phase generator). Each bank of the Q channel gives -4.77 to 4.39 mV (bank A) and -4.35 to 4.77 mV (bank B) at 3 sigma in that mismatch run, over the 4 mV of the plan's offset budget, while the 6 mV row is met. OTA Q's own output sigma over 100 samples is 1.05 mV (`make ota-offset-spread`, `records/ota_offset_spread.txt`), within the 1.3 mV that the budget gives it, so the 30 samples of the sign-off draw high; the bank budget stays listed in `signoff/pending` (note: OTA offset in the Q channel).
+
+The drawn core is 176.6 by 100.3 um (17,709 um2), DRC clean in KLayout and Magic, with 72 devices and 37 ports matching in LVS and 1196 fF of extracted wiring capacitance. Its configuration, `signoff/araqsel_core.toml`, ended in SIGNOFF PASS in that record, with its planted fault (the outer bank A column on each side strapped to bank B's lines) caught by LVS. The macro's configuration ended in SIGNOFF OPEN: the rows of the model, of the agreement between model and transistors, and of the phase generator's own bench and flow are not built yet, and `signoff/pending` lists them and every other open item with its reason. The two whole runs took 117 CPU-minutes together, faults included.
+
+The corner crossings (fast and hot with low supply, sf, fs, and passives against transistors) ran outside the sign-off with the extracted core: `make crossings` (start-up, bias, stability, headroom and switches, at revision 8a990a0, `records/crossings.txt`) and `make crossings-dqs` (the dqs bench for SEL 0 at the two crossings with the least margin, at revision 84e66d9, which has the same circuits and layout, `records/crossings_dqs.txt`). Every row held there. The least margins are the bias error (-3.3 %) and the Q hold phase margin (65.9 degrees), both at ss with low passives, and the dqs bench gave 76.8 dB of image rejection at fast and hot with low supply and 77.0 dB at ss with low passives.
 
 ![dqs spectra at the typical corner](doc/dqs_spectrum_tt.png)
 
 ## Running it
 
+Two commands do the set-up and the main work, on a machine with the tools below:
+
 ```
-bash .ci/run      # installs the Python packages, builds the logic, runs the tests and sign-off
-make test         # builds the logic netlists and runs the Python tests
+make dqs          # installs the Python packages, builds the logic and the core, runs the dqs bench at tt for SEL 0 and 1
+make test         # installs the Python packages, builds the logic and the core, runs the Python tests
 ```
 
-`make signoff` runs the sign-off alone, and `make dr1`, `make dr2` and `make dr4` make the design-review runs kept under `records/`.
+`make dqs` prints, for each SEL value, the image rejection (irr_db), the THD of both channels, the gain and the self-image at the macro's pins, and then holds them to the rows. Its two runs go side by side and take 17.5 CPU-minutes together (`make dr4`). `bash .ci/run` is the full sign-off: it runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with NumPy, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture.
+
+The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification, and `signoff run signoff/araqsel_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS in Netgen, the core bench on its extraction). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | One SPICE subcircuit per block, and the top levels araqsel_analog and araqsel |
+| layout/ | The Magic Tcl script that draws araqsel_core, and the KLayout script of its picture |
 | rtl/ | The phase generator and its synthesis script |
-| benches/ | ngspice testbenches, one per bench of the sign-off configuration |
-| araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, phase margin, trim) |
-| tests/ | Tests of the measurements and of the logic netlister |
-| signoff/ | The sign-off configuration, its locked limits and the pending list |
-| doc/ | Design review table and notes on design failures |
+| benches/ | ngspice testbenches, the shared fixture and next stage, the d_cosim wrapper, and `crossings.toml`, the configuration of the corner crossings (outside `signoff/`, run by make targets only) |
+| araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, settling, phase margin, trim) and the record runner |
+| tests/ | Tests of the measurements, the netlister and the record runner; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| signoff/ | Both sign-off configurations, their locked limits and the pending list |
+| doc/ | Design review table, notes on design failures, and the plots |
 | records/ | Output of the design-review make targets |
+| requirements.txt | The Python packages that the measurements and tests import |
