@@ -28,7 +28,7 @@ The input pair is 48/1.1 (53 um2). The loads are 140/2 (280 um2), in 14 fingers 
 
 The 30-sample mismatch run at the typical corner (`signoff sim signoff/araqsel.toml mismatch --corner tt -j 2`) gives the fs/2 part of the Q offset a sigma of 1.08 mV (-2.38 to 2.63 mV) and the DC part 0.12 mV. Bank A (DC plus fs/2 part) has a mean of -0.24 mV and a sigma of 1.10 mV, so -3.54 to 3.05 mV at 3 sigma, and bank B (DC minus fs/2 part) has a mean of 0.22 mV and a sigma of 1.08 mV, so -3.02 to 3.47 mV. The I channel gives -0.11 to 0.11 mV. These figures are computed from the two offset_q_mv lines that the post prints for each sample. signoff did not judge the offset_q row in that run, because its 3-sigma statistic takes one value a sample.
 
-That run had the schematic core. With the extracted core, the 30 samples of the sign-off (`make dr4` at revision 4b0c6e8) give the fs/2 part a sigma of 1.52 mV and the DC part 0.10 mV, so bank A reaches -4.77 to 4.39 mV and bank B -4.35 to 4.77 mV at 3 sigma: over the 4 mV budget of each bank, while the row, which takes the worse bank of each sample, reads -4.59 to 4.90 mV against 6 mV. The same 30 samples with the schematic core (`signoff sim signoff/araqsel.toml mismatch --corner tt --schematic`, not recorded) gave 1.07 mV: the extraction renumbers the core's devices, so every device draws anew, and the two runs are different samples of the same spread.
+That run had the schematic core. With the extracted core, the 30 samples of the sign-off (`make dr4` at revision 4b0c6e8) give the fs/2 part a sigma of 1.52 mV and the DC part 0.10 mV, so bank A reaches -4.77 to 4.39 mV and bank B -4.35 to 4.77 mV at 3 sigma: over the 4 mV budget of each bank, while the row, which takes the worse bank of each sample, reads -4.59 to 4.90 mV against 6 mV. The same 30 seeds with the schematic core (`signoff sim signoff/araqsel.toml mismatch --corner tt --schematic`, not recorded) gave 1.07 mV: the extraction renumbers the core's devices, so every device draws anew, and the two runs are different samples of the same spread.
 
 Two runs say how much of this is the draw. One copy of the mismatch deck, run once with a 1 mV threshold shift on XIP of OTA Q and no mismatch (not kept), moved each bank by 1.076 mV with the extracted core and by 1.009 mV with the schematic core, so the extraction raises the gain from OTA Q's offset to the output by 7 %. `make ota-offset-spread` runs the ota_offset testbench over 100 fixed-seed samples at tt and gives OTA Q an output sigma of 1.05 mV (`records/ota_offset_spread.txt`), within the 1.3 mV budget, which puts each bank's 3 sigma near 3.4 mV with the 7 %. The sign-off's 30 samples draw high against that. Holding 4 mV in that draw would need the fs/2 part about 17 % lower (a bank sigma of 1.27 mV with its mean), so an input pair and loads of about 1.45 times the area, whose gate capacitance would lower the hold feedback factor from about 0.65 to 0.57. By that estimate the slow-corner hold settling error, -0.017 % now, would reach about the 0.05 % budget at 70 uA, so the resize would also need more tail current. It was not tried, and the item is listed in signoff/pending.
 
