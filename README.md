@@ -57,7 +57,7 @@ make test         # installs the Python packages, builds the logic and the core,
 
 `make dqs` prints, for each SEL value, the image rejection (irr_db), the THD of both channels, the gain and the self-image at the macro's pins, and then holds them to the rows. Its two runs go side by side and take 17.5 CPU-minutes together (`make dr4`). `bash .ci/run` is the full sign-off: it runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
-`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture.
+`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture. `python3 -m araqsel.logic_bench` runs the phase generator's self-checking testbench and its reset test in Icarus and prints `failures` and `unknown_outputs`, the figures of the logic rows.
 
 The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification, and `signoff run signoff/araqsel_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS in Netgen, the core bench on its extraction). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -67,7 +67,7 @@ The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, 
 |---|---|
 | circuits/ | One SPICE subcircuit per block, and the top levels araqsel_analog and araqsel |
 | layout/ | The Magic Tcl script that draws araqsel_core, and the KLayout script of its picture |
-| rtl/ | The phase generator and its synthesis script |
+| rtl/ | The phase generator, its synthesis script and its two Icarus testbenches |
 | benches/ | ngspice testbenches, the shared fixture and next stage, the d_cosim wrapper, and `crossings.toml`, the configuration of the corner crossings (outside `signoff/`, run by make targets only) |
 | araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, settling, phase margin, trim) and the record runner |
 | tests/ | Tests of the measurements, the netlister and the record runner; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
