@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread crossings crossings-dqs clean
+.PHONY: all setup build rtl cosim test dqs signoff flow layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread crossings crossings-dqs clean
 
 all: build
 
@@ -28,6 +28,10 @@ dqs: setup build
 
 signoff: setup build
 	$(SIGNOFF) run $(CONFIG)
+
+# the stock OpenROAD flow on the phase generator, under build/flow; needs FLOW_HOME
+flow: setup
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m araqsel.flow_bench
 
 # drawn core: magic draws it from the kit's generators, klayout renders its picture
 
