@@ -42,6 +42,16 @@ Other figures of the same runs, which no row holds: the gain from input to the p
 
 The drawn core is 176.6 by 100.3 um (17,709 um2), DRC clean in KLayout and Magic, with 72 devices and 37 ports matching in LVS and 1196 fF of extracted wiring capacitance. Its configuration, `signoff/araqsel_core.toml`, ended in SIGNOFF PASS in that record, with its planted fault (the outer bank A column on each side strapped to bank B's lines) caught by LVS. The macro's configuration ended in SIGNOFF OPEN: the rows of the model, of the agreement between model and transistors, and of the phase generator's own bench and flow are not built yet, and `signoff/pending` lists them and every other open item with its reason. The two whole runs took 117 CPU-minutes together, faults included.
 
+The phase generator also goes through the stock OpenROAD flow for sky130hd with its own configuration under `flow/`, and the flow bench then times the routed netlist in OpenSTA, one corner per session, with the flow's extracted parasitics and the 5% derate on cells and nets. The kit has no Liberty views at -20 C or 85 C, so the slow corner is ss at 1.60 V and -40 C and the fast corner ff at 1.95 V and -40 C. An OpenSTA run on the synthesised netlist gave the least setup slack with that ss view (against ss at 100 C) and the least hold slack with that ff view (against ff at 100 C). The flow extracts one nominal RC corner, so both corners read the same parasitics. `signoff sim signoff/araqsel.toml flow` at revision d0d507e, after the dr4 record above, met all five rows in 3.7 CPU-minutes:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Routing violations after detailed routing, antenna nets included | none | 0 |
+| Worst setup slack, slow corner | 0 ns or more | 0.756 ns |
+| Worst hold slack (removal included), slow corner | 0 ns or more | 0.193 ns |
+| Worst setup slack, fast corner | 0 ns or more | 4.625 ns |
+| Worst hold slack (removal included), fast corner | 0 ns or more | 0.102 ns |
+
 The corner crossings (fast and hot with low supply, sf, fs, and passives against transistors) ran outside the sign-off with the extracted core: `make crossings` (start-up, bias, stability, headroom and switches, at revision 8a990a0, `records/crossings.txt`) and `make crossings-dqs` (the dqs bench for SEL 0 at the two crossings with the least margin, at revision 84e66d9, which has the same circuits and layout, `records/crossings_dqs.txt`). Every row held there. The least margins are the bias error (-3.3 %) and the Q hold phase margin (65.9 degrees), both at ss with low passives, and the dqs bench gave 76.8 dB of image rejection at fast and hot with low supply and 77.0 dB at ss with low passives.
 
 ![dqs spectra at the typical corner](doc/dqs_spectrum_tt.png)
@@ -57,9 +67,9 @@ make test         # installs the Python packages, builds the logic and the core,
 
 `make dqs` prints, for each SEL value, the image rejection (irr_db), the THD of both channels, the gain and the self-image at the macro's pins, and then holds them to the rows. Its two runs go side by side and take 17.5 CPU-minutes together (`make dr4`). `bash .ci/run` is the full sign-off: it runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
-`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture.
+`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture. `make flow` runs the flow bench under `build/flow/`.
 
-The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification, and `signoff run signoff/araqsel_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS in Netgen, the core bench on its extraction). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and OpenSTA (`openroad`, `sta`), the OpenROAD flow scripts with `$FLOW_HOME` set to their `flow` folder, Python 3 with pip, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification, and `signoff run signoff/araqsel_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS in Netgen, the core bench on its extraction). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -68,10 +78,11 @@ The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, 
 | circuits/ | One SPICE subcircuit per block, and the top levels araqsel_analog and araqsel |
 | layout/ | The Magic Tcl script that draws araqsel_core, and the KLayout script of its picture |
 | rtl/ | The phase generator and its synthesis script |
+| flow/ | The OpenROAD flow's configuration, constraints and synthesis hook for the phase generator |
 | benches/ | ngspice testbenches, the shared fixture and next stage, the d_cosim wrapper, and `crossings.toml`, the configuration of the corner crossings (outside `signoff/`, run by make targets only) |
-| araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, settling, phase margin, trim) and the record runner |
+| araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, settling, phase margin, trim), the flow bench and the record runner |
 | tests/ | Tests of the measurements, the netlister and the record runner; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | signoff/ | Both sign-off configurations, their locked limits and the pending list |
 | doc/ | Design review table, notes on design failures, and the plots |
 | records/ | Output of the design-review make targets |
-| requirements.txt | The Python packages that the measurements and tests import |
+| requirements.txt | The Python packages that the measurements and tests import, and PyYAML for the flow's own scripts |
