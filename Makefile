@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread crossings crossings-dqs clean
+.PHONY: all setup build rtl cosim test dqs signoff layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread noise model crossings crossings-dqs clean
 
 all: build
 
@@ -69,6 +69,14 @@ ota-offset: build
 # OTA Q's output offset over 100 fixed-seed mismatch samples at tt, a tighter estimate of its sigma than the 30 of the sign-off
 ota-offset-spread: build
 	$(PYTHON) -m araqsel.record ota_offset_spread -- $(SIGNOFF) sim $(CONFIG) ota_offset --corner tt --samples 100 -j $(JOBS) --out build/records/ota_offset_spread
+
+# OTA output noise in hold on the next stage's capacitors, from .noise, and a check that poly resistors make noise
+noise: build
+	$(PYTHON) -m araqsel.record noise -- $(SIGNOFF) sim $(CONFIG) noise --corner tt,slow,fast -j 3 --out build/records/noise
+
+# model sweeps too long for CI: image rejection against IF and against each path error, and the SNR with noise
+model: setup
+	$(PYTHON) -m araqsel.record model -- $(PYTHON) -m araqsel.model_sweeps tests/cases/model_nominal.json
 
 crossings: build
 	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings

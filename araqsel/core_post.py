@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from araqsel import pairing, spectrum
+from araqsel import model, pairing, spectrum
 
 TABLE = "core.dat"
 NAMES = {
@@ -29,13 +29,9 @@ IDLE_LEVEL = 1e-4
 # VCM recovers slowly from reset; a drift beyond this over the frames means the frames came too early
 VCM_DRIFT = 10e-3
 
-# I and Q outputs of each sample n mod 4, per SEL, as in the sampling table of the plan
-SAMPLING = {
-    0: (("+I", "+Q"), ("+Q", "-I"), ("-I", "-Q"), ("-Q", "+I")),
-    1: (("+I", "+Q"), ("-Q", "+I"), ("-I", "-Q"), ("+Q", "-I")),
-}
-PATHS = {("i", "I"): "a", ("i", "Q"): "b", ("q", "Q"): "c", ("q", "I"): "d"}
-GAIN_NAMES = tuple(f"gain_{path}_{side}" for path in "abcd" for side in ("plus", "minus"))
+SAMPLING = model.SAMPLING
+PATHS = model.LETTERS
+GAIN_NAMES = tuple(f"gain_{name}" for name in model.PATHS)
 
 
 class CoreError(ValueError):
@@ -46,14 +42,8 @@ def slots(sel):
     """(n mod 4, output channel, gain name, sign, input pair) for every sampling slot."""
     if sel not in SAMPLING:
         raise CoreError(f"sel must be 0 or 1, not {sel!r}")
-    entries = []
-    for phase, outputs in enumerate(SAMPLING[sel]):
-        for channel, entry in zip("iq", outputs):
-            sign = 1 if entry[0] == "+" else -1
-            source = entry[1]
-            name = f"gain_{PATHS[channel, source]}_{'plus' if sign > 0 else 'minus'}"
-            entries.append((phase, channel, name, sign, source))
-    return entries
+    return [(phase, channel, f"gain_{name}", sign, source)
+            for phase, channel, name, sign, source in model.slots(sel)]
 
 
 def frames(pairs):

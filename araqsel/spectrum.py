@@ -32,6 +32,31 @@ def bin_power(values, index):
     return float(np.abs(spectrum[index % RECORD]) ** 2)
 
 
+def record_bin_power(values, index):
+    """As bin_power, for a coherent record of any length."""
+    record = np.asarray(values)
+    if record.ndim != 1 or record.size < 4:
+        raise SpectrumError(f"a record of at least 4 samples is expected, not shape {record.shape}")
+    if not np.all(np.isfinite(record)):
+        raise SpectrumError("record holds a value that is not finite")
+    spectrum = np.fft.fft(record) / record.size
+    return float(np.abs(spectrum[index % record.size]) ** 2)
+
+
+def image_rejection_at_db(wanted_record, image_record, index):
+    """As image_rejection_db, with the wanted tone at any bin of records of any length."""
+    length = np.size(wanted_record)
+    if np.size(image_record) != length:
+        raise SpectrumError("the wanted and image records differ in length")
+    if length and index % length in (0, length // 2):
+        raise SpectrumError("the wanted tone lies on DC or fs/2, with the offsets")
+    wanted = record_bin_power(wanted_record, index)
+    leak = record_bin_power(image_record, -index) + record_bin_power(image_record, index)
+    if wanted <= 0:
+        raise SpectrumError("no wanted tone in the record")
+    return 10 * np.log10(wanted / max(leak, 1e-30))
+
+
 def wanted_bin(sel):
     if sel not in (0, 1):
         raise SpectrumError(f"sel must be 0 or 1, not {sel!r}")
