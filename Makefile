@@ -77,6 +77,7 @@ noise: build
 # model sweeps too long for CI: image rejection against IF and against each path error, and the SNR with noise
 model: setup
 	$(PYTHON) -m araqsel.record model -- $(PYTHON) -m araqsel.model_sweeps tests/cases/model_nominal.json
+	$(PYTHON) -m araqsel.plot_model tests/cases/model_nominal.json doc/model_image_rejection.png
 
 crossings: build
 	$(PYTHON) -m araqsel.record crossings -- $(SIGNOFF) sim benches/crossings.toml startup bias stability headroom switches -j $(JOBS) --out build/records/crossings

@@ -30,9 +30,9 @@ AMPLITUDE_V = 0.4
 # longest record that a tone off the 32-sample grid may need to be coherent
 LONGEST_RECORD = 4096
 
-# noise of the OTA in hold, integrated over 1 kHz to 10 GHz at v(outp, outn) by the noise bench
-# at tt (records/noise.txt); the worse of OTA I and OTA Q
-OTA_NOISE_VRMS = 141e-6
+# OTA noise in hold on the next stage's capacitors, its own kT/C removed: noise bench at tt,
+# ota_noise_i_uv and ota_noise_q_uv in records/noise.txt (an estimate from .noise)
+OTA_NOISE_VRMS = {"i": 115.6e-6, "q": 134.5e-6}
 SAMPLING_CAPACITANCE_F = 0.5e-12
 TEMPERATURE_K = 300.15
 
@@ -62,18 +62,18 @@ def sampled_noise_vrms(capacitance_f=SAMPLING_CAPACITANCE_F, temperature_k=TEMPE
     return math.sqrt(2 * BOLTZMANN * temperature_k / capacitance_f)
 
 
-def channel_noise_vrms(ota_noise_vrms=OTA_NOISE_VRMS, capacitance_f=SAMPLING_CAPACITANCE_F,
+def channel_noise_vrms(ota_noise_vrms, capacitance_f=SAMPLING_CAPACITANCE_F,
                        temperature_k=TEMPERATURE_K):
+    """Sampled kT/C and the OTA's noise in hold, root-sum-square."""
     return math.hypot(sampled_noise_vrms(capacitance_f, temperature_k), ota_noise_vrms)
 
 
 def nominal():
-    noise = channel_noise_vrms()
     return {
         "sample_rate_hz": 10e6,
         "paths": {name: {"gain": 1.0, "delay_s": 0.0} for name in PATHS},
         "offset_v": dict.fromkeys(OFFSETS, 0.0),
-        "noise_vrms": {"i": noise, "q": noise},
+        "noise_vrms": {channel: channel_noise_vrms(OTA_NOISE_VRMS[channel]) for channel in NOISES},
     }
 
 

@@ -95,7 +95,9 @@ let next_stage = sqrt(2 * 1.380649e-23 * kelvin / 0.5e-12)
 set next_stage = "$&next_stage"
 
 * the noise on the next stage's capacitors holds their own kT/C from every switch and resistor
-* in series with them, so that part is removed and the rest is the OTA's
+* in series with them, so that part is removed and the rest is the OTA's.
+* the band starts at 1 kHz and keeps the flicker noise that auto-zero and chopping partly remove,
+* and .noise sees one phase held for good, so the figures are an estimate for the clocked circuit
 
 * ticks 7-12: i held and multiplexed, bank a held, bank b tracking, cm2
 alter ehi gain=1
