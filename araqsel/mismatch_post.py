@@ -1,13 +1,15 @@
-"""Untrimmed output offset of both channels from one mismatch sample."""
+"""Offsets, path fit and model image rejection of one mismatch sample."""
 
+import json
 import os
 import sys
 
 import numpy as np
 
-from araqsel import pairing
+from araqsel import model, pairing, path_fit
 
 TABLE = "mismatch.dat"
+PARAMETERS = "model_parameters.json"
 NAMES = {
     "time": "time",
     "clock": "v(sclk)",
@@ -15,24 +17,21 @@ NAMES = {
     "iq": "v(iq)",
     "frame": "v(frame)",
     "window": "v(window)",
+    "i_input": "v(ind)",
+    "q_input": "v(qnd)",
+    "vcm": "v(vcm)",
 }
+TONE_HZ = 937.5e3
+# the model's noise draw is the same for every sample
+NOISE_SEED = 20261223
 
-LEAST_PAIRS = 8
 
-
-def offsets(path):
-    table = pairing.read_table(path, list(NAMES.values()))
-    pairs = [pair for pair in pairing.pair_samples(table, NAMES) if pair.window == 1]
-    if len(pairs) < LEAST_PAIRS:
-        raise pairing.PairingError(f"{len(pairs)} pairs in the record, at least {LEAST_PAIRS} needed")
-    if len(pairs) % 2:
-        pairs = pairs[:-1]
-    i_values = [pair.i_value for pair in pairs]
+def offsets(slot_offsets):
+    i_values = slot_offsets["i"]
+    q_values = slot_offsets["q"]
     # bank a takes the even samples and bank b the odd ones
-    bank_a = [pair.q_value for pair in pairs if pair.phase % 2 == 0]
-    bank_b = [pair.q_value for pair in pairs if pair.phase % 2 == 1]
-    offset_a = 1e3 * float(np.mean(bank_a))
-    offset_b = 1e3 * float(np.mean(bank_b))
+    offset_a = 1e3 * float(np.mean(q_values[0::2]))
+    offset_b = 1e3 * float(np.mean(q_values[1::2]))
     # The worse bank keeps its sign, so that the 3-sigma statistic over samples
     # sees both tails of the chopped offset instead of a folded magnitude.
     worse = offset_a if abs(offset_a) >= abs(offset_b) else offset_b
@@ -44,18 +43,43 @@ def offsets(path):
     }
 
 
+def figures(path):
+    table = pairing.read_table(path, list(NAMES.values()))
+    pairs = pairing.pair_samples(table, NAMES)
+    parameters, slot_offsets = path_fit.fit(pairs)
+
+    values = offsets(slot_offsets)
+    irr, _ = model.worst_image_rejection_db(parameters, noise_seed=NOISE_SEED)
+    values["model_irr_db"] = irr
+    for sel in (0, 1):
+        values[f"model_irr_sel{sel}_db"] = model.image_rejection_db(parameters, sel, noise_seed=NOISE_SEED)
+    quiet, _ = model.worst_image_rejection_db(parameters)
+    values["model_irr_noise_free_db"] = quiet
+
+    gains = path_fit.path_differences(parameters, TONE_HZ)
+    values["a_minus_b_pct"] = 100 * float(abs(gains["a"] - gains["b"]))
+    values["c_minus_d_pct"] = 100 * float(abs(gains["c"] - gains["d"]))
+    values["image_path_error_pct"] = 100 * float(abs((gains["a"] - gains["b"]) - (gains["c"] - gains["d"])))
+    for name, entry in parameters["paths"].items():
+        values[f"gain_{name}"] = entry["gain"]
+        values[f"delay_{name}_ns"] = 1e9 * entry["delay_s"]
+    return values, parameters
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if directory is None:
         print("mismatch_post: SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
     try:
-        values = offsets(os.path.join(directory, TABLE))
-    except (pairing.PairingError, ValueError) as error:
+        values, parameters = figures(os.path.join(directory, TABLE))
+    except (pairing.PairingError, path_fit.FitError, model.ModelError, ValueError) as error:
         print(f"mismatch_post: {error}", file=sys.stderr)
         return 1
+    with open(os.path.join(directory, PARAMETERS), "w") as handle:
+        json.dump(parameters, handle, indent=1)
     for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -17,9 +17,12 @@ BENCHES = [
     (MODELS, "dqs", CORNERS),
     (MODELS, "macro", ["tt"]),
     (MODELS, "mismatch", ["tt"]),
+    (MODELS, "agreement", ["tt"]),
     (MODELS, "bias", CORNERS),
     (MODELS, "startup", CORNERS),
     (MODELS, "stability", CORNERS),
+    (MODELS, "logic", ["tt"]),
+    (MODELS, "flow", ["tt"]),
     (CORE, "core", CORNERS),
 ]
 CONFIGURATIONS = [MODELS, CORE]

@@ -17,11 +17,12 @@ araqsel core: path gains of every sampling path from dc levels, phase generator 
 .param frame_q={frame_i+5*period}
 .param frame_none={frame_q+5*period}
 .param tend={frame_none+4*period+5*tick}
-* inputs move in tick 6, when every selector is open
-.param step_i={frame_i-period+6*tick}
-.param step_i_off={frame_i+3*period+6*tick}
-.param step_q={frame_q-period+6*tick}
-.param step_q_off={frame_q+3*period+6*tick}
+* Inputs move in tick 8, while both channels hold. A move in tick 6 would reach the bank
+* that has just sampled, whose plates float until its hold starts in tick 7.
+.param step_i={frame_i-period+8*tick}
+.param step_i_off={frame_i+3*period+8*tick}
+.param step_q={frame_q-period+8*tick}
+.param step_q_off={frame_q+3*period+8*tick}
 
 * dc levels through 1 kohm per side: I pins, then Q pins, then none
 VSIIP siip 0 pwl(0 {vcm0} {step_i} {vcm0} {step_i+edge} {vcm0+level/2} {step_i_off} {vcm0+level/2} {step_i_off+edge} {vcm0})

@@ -12,9 +12,11 @@ araqsel dqs: wanted then image tone, 32-sample coherent records, phase generator
 .param amp=0.2
 .param fin=937.5k
 .param qsign={1-2*sel}
-* wanted record, flip of the q tone at a zero of its sine, image record; the wanted
-* record starts 2.7 us after reset, once VCM has recovered from the reset state
-.param twanted={2.5/fin}
+* wanted record, flip of the q tone at a zero of its sine, image record
+* The wanted record starts 1.33 us after reset, while VCM still recovers from the reset
+* state (6 mV above its final value at tt). Started at 2.67 us instead, the image
+* rejection was the same to 0.001 dB at tt and slow.
+.param twanted={1.25/fin}
 .param tflip={twanted+3.2u}
 .param timage={tflip+0.2u}
 .param tend={timage+3.2u}
