@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The agreement row would compare a 95 dB mismatch leak with the transient's numerical floor.
      - serious
      - The agreement runs drive the I pair through 1 kOhm and the Q pair through 100 Ohm, and the model runs noise-free.
-     - ``make dr3`` repeats the dqs bench for SEL 0 at reltol=1e-4 at tt, slow and fast. On the same design, ``make dr4`` ran it at reltol=1e-3 (the sign-off's): image rejection 76.56, 78.23 and 77.28 dB against 76.57, 78.14 and 77.19 dB, THD of the I channel -84.7, -86.6 and -79.3 dBc against -85.1, -86.5 and -80.1 dBc, and of the Q channel -92.5, -86.9 and -94.0 dBc against -93.7, -86.8 and -93.5 dBc. The image rejection moves by 0.1 dB or less, so the sign-off's reltol does not set it. The model and its agreement bench are not built yet (listed in ``signoff/pending``).
+     - ``make dr3`` repeats the dqs bench for SEL 0 at reltol=1e-4 at tt, slow and fast. On the same design, ``make dr4`` ran it at reltol=1e-3 (the sign-off's): image rejection 76.56, 78.23 and 77.28 dB against 76.57, 78.14 and 77.19 dB, THD of the I channel -84.7, -86.6 and -79.3 dBc against -85.1, -86.5 and -80.1 dBc, and of the Q channel -92.5, -86.9 and -94.0 dBc against -93.7, -86.8 and -93.5 dBc. The image rejection moves by 0.1 dB or less, so the sign-off's reltol does not set it. With ideal paths and its noise from ``make noise``, the model gives a median of 77.5 dB over seeds 0 to 29 (``make model``), the noise floor named in the failing case, so the model runs noise-free in the agreement. The agreement bench is not built yet (listed in ``signoff/pending``).
    * - DR4
      - Six dqs runs, 30 mismatch samples and the faults reach 186 to 380 CPU-minutes against 150.
      - serious
@@ -46,7 +46,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The Q channel compares bank A with bank B, so skew between bp_a and bp_b leaks into the image.
      - moderate
      - bp_a and bp_b have matched drivers, and both banks' bottom-plate switches and multiplexer paths are equal.
-     - ``make dr1`` prints both banks' switches and both multiplexer paths. The planted skew on bp_b belongs to the model (not built yet).
+     - ``make dr1`` prints both banks' switches and both multiplexer paths. In ``make model`` a 100 ps delay on the bank B paths gives 73.6 dB with both image products counted, and 76.6 dB from the product at the wanted bin alone, the figure that the failing case gives.
    * - DR8
      - A slot slip that pairs I(n) with Q(n-1) moves irr_db by 1 dB while the self-image rises to -5 dBc.
      - moderate

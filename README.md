@@ -46,6 +46,34 @@ The corner crossings (fast and hot with low supply, sf, fs, and passives against
 
 ![dqs spectra at the typical corner](doc/dqs_spectrum_tt.png)
 
+## Model
+
+`araqsel/model.py` is the behavioural model of the pair. Each of the eight sampling paths has a gain and a delay, where a is the I channel from the I pins, b the I channel from the Q pins, c the Q channel from the Q pins (bank A) and d the Q channel from the I pins (bank B), and plus or minus is the sign with which the slot takes its pair. The complex gain of a path at frequency f is its gain times exp(-j 2 pi f delay). Each channel also has a DC offset and an offset at fs/2 (bank A carries q_dc + q_alt, bank B q_dc - q_alt), and Gaussian noise drawn with a fixed seed. The image rejection is computed from the same 32-sample records and the same spectrum code as the dqs bench, with both image products counted. A tone off the 32-sample grid uses the shortest coherent record that is a multiple of 32.
+
+The model's noise per channel is the sampled kT/C of 0.5 pF per side (128.7 uV rms differential at 27 C) and the OTA's noise in hold, added in root-sum-square. The OTA's part comes from the noise bench (`make noise`, `records/noise.txt`), a .noise analysis of the analog part with the next stage as load, held in ticks 7 to 12 for OTA I and in ticks 0 to 4 for OTA Q. It integrates the noise on the next stage's capacitors from 1 kHz to 10 GHz and removes the next stage's own kT/C, which leaves the OTA's share. Because ngspice has no periodic noise analysis, these figures are an estimate for the clocked circuit. The band starts at 1 kHz and keeps flicker noise that auto-zero and chopping partly remove. The same bench checks that the kit's res_high_po makes thermal noise, against a plain resistor across the same capacitor.
+
+| Figure of `make noise` | tt | slow | fast |
+|---|---|---|---|
+| OTA I noise in hold, next stage's kT/C removed (uV rms) | 115.6 | 90.8 | 145.1 |
+| OTA Q noise in hold, next stage's kT/C removed (uV rms) | 134.5 | 108.8 | 166.2 |
+| Noise on the next stage's capacitors, I and Q (uV rms) | 173.1 and 186.2 | 149.1 and 160.7 | 202.1 and 217.7 |
+| res_high_po noise over that of a plain resistor | 0.9996 | 0.9996 | 0.9996 |
+
+`nominal()` holds ideal paths, no offset, and the typical-corner noise (173.0 uV rms for I and 186.2 uV rms for Q). `tests/cases/model_nominal.json` holds the same set, and `make model` (`records/model.txt`) runs the sweeps from it. The figures below are from that record, noise-free unless stated.
+
+| Case | Image rejection, worse SEL |
+|---|---|
+| One path 1 % high, any path | 55.06 dB |
+| One path 100 ps late, any path | 79.65 dB |
+| Bank B paths 1 % high | 49.05 dB at every IF |
+| Bank B paths 100 ps late (the design review's bp_b skew) | 73.63 dB, or 76.64 dB with the product at the wanted bin alone |
+| Bank A or bank B capacitors 1 % large | 124.19 dB |
+| Ideal paths with the nominal noise, median and lowest of seeds 0 to 29 | 77.52 and 71.93 dB |
+
+A delay error grows with the IF, so the image rejection of the bank B skew falls from 89.2 dB at 156 kHz to 59.4 dB at 4.84 MHz. The specification gives no IF band beyond the test tone near 1 MHz, so the sweep covers 0 to fs/2 in steps of 156.25 kHz, without fs/4, where the wanted tone lands on the offsets. A capacitor step barely moves the image, because in a flip-around hold the capacitor that samples is the one fed back. Its gain moves only through the feedback factor (1.75e-6 for 1 %, with the plan's 60 dB of OTA gain and feedback factor of 0.85). Without noise the model gives SEL 0 and SEL 1 the same image rejection for every parameter set, since SEL 1 is SEL 0 conjugated with its odd slots swapped. The SNR of a 4096-sample record with the nominal noise is 63.93 dB against 63.94 dB from the noise figures.
+
+![model image rejection against IF](doc/model_image_rejection.png)
+
 ## Running it
 
 Two commands do the set-up and the main work, on a machine with the tools below:
@@ -57,7 +85,7 @@ make test         # installs the Python packages, builds the logic and the core,
 
 `make dqs` prints, for each SEL value, the image rejection (irr_db), the THD of both channels, the gain and the self-image at the macro's pins, and then holds them to the rows. Its two runs go side by side and take 17.5 CPU-minutes together (`make dr4`). `bash .ci/run` is the full sign-off: it runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
-`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture.
+`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`), `make noise` (the OTA noise estimate) and `make model` (the model sweeps and their plot). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture.
 
 The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification, and `signoff run signoff/araqsel_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS in Netgen, the core bench on its extraction). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -69,7 +97,7 @@ The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, 
 | layout/ | The Magic Tcl script that draws araqsel_core, and the KLayout script of its picture |
 | rtl/ | The phase generator and its synthesis script |
 | benches/ | ngspice testbenches, the shared fixture and next stage, the d_cosim wrapper, and `crossings.toml`, the configuration of the corner crossings (outside `signoff/`, run by make targets only) |
-| araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, settling, phase margin, trim) and the record runner |
+| araqsel/ | Python measurements (spectrum, image rejection, pairing, offset, settling, phase margin, trim), the behavioural model and its sweeps, and the record runner |
 | tests/ | Tests of the measurements, the netlister and the record runner; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | signoff/ | Both sign-off configurations, their locked limits and the pending list |
 | doc/ | Design review table, notes on design failures, and the plots |
