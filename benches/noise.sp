@@ -138,6 +138,10 @@ let ratio = $poly / onoise_total
 let poly_uv = $poly * 1e6
 echo "poly_noise_uv = $&poly_uv"
 echo "poly_noise_ratio = $&ratio"
+* a kit resistor that lost its thermal noise voids the run
+if ratio < 0.9 or ratio > 1.1
+  echo "Error: res_high_po gives $&ratio of a plain resistor's noise"
+end
 let next_stage_uv = $next_stage * 1e6
 echo "next_stage_ktc_uv = $&next_stage_uv"
 .endc
