@@ -57,7 +57,7 @@ def git_revision(directory="records"):
     return commit.stdout.strip() + ("-dirty" if changes.stdout.strip() else "")
 
 
-def sign_off_runs(command, name):
+def sign_off_runs(command, name, whole=True):
     """The sign-off split into runs: command is the signoff program and its options."""
     program, extra = command[0], command[1:]
     runs = []
@@ -66,7 +66,7 @@ def sign_off_runs(command, name):
             out = f"build/records/{name}/{bench}-{corner}"
             runs.append((f"{bench} {corner}",
                          [program, "sim", config, bench, "--corner", corner, *extra, "--out", out]))
-    for config in CONFIGURATIONS:
+    for config in CONFIGURATIONS if whole else []:
         configuration = os.path.basename(config).removesuffix(".toml")
         out = f"build/records/{name}/{WHOLE}-{configuration}"
         runs.append((f"{WHOLE} {configuration}", [program, "run", config, *extra, "--out", out]))
@@ -78,6 +78,8 @@ def main(argv=None):
     parser.add_argument("name")
     parser.add_argument("--cpu", action="store_true",
                         help="run every bench and check of the sign-off apart, with the command's signoff and options")
+    parser.add_argument("--benches-only", action="store_true",
+                        help="with --cpu, leave out the whole sign-off runs, when CI times them")
     parser.add_argument("--directory", default="records")
     parser.add_argument("--parallel", type=int, default=1, help="runs side by side")
     argv = list(sys.argv[1:] if argv is None else argv)
@@ -89,7 +91,7 @@ def main(argv=None):
     if not command:
         parser.error("no command given")
 
-    runs = sign_off_runs(command, options.name) if options.cpu else [(options.name, command)]
+    runs = sign_off_runs(command, options.name, not options.benches_only) if options.cpu else [(options.name, command)]
     # the revision is taken before the runs, which may outlast a later commit
     revision = git_revision(options.directory)
 
@@ -108,7 +110,7 @@ def main(argv=None):
         failed |= status != 0
         table.append(f"| {label} | {status} | {seconds:.1f} |")
         lines += [f"$ {' '.join(run)}", output.rstrip(), f"exit status {status}, {seconds:.1f} CPU seconds", ""]
-    if options.cpu:
+    if options.cpu and not options.benches_only:
         # the benches are run again inside the whole runs, so only those add up
         total = sum(seconds for (label, _), (_, _, seconds) in zip(runs, results) if label.startswith(WHOLE))
         table.append(f"| whole sign-off, faults included | | {total:.1f} |")

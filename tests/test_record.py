@@ -95,3 +95,9 @@ def test_a_changed_source_marks_the_revision_dirty(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "circuit.spice").write_text("* two\n")
     assert record.git_revision().endswith("-dirty")
+
+
+def test_benches_only_leaves_out_the_whole_runs():
+    runs = dict(record.sign_off_runs(["signoff"], "dr4", whole=False))
+    assert len(runs) == sum(len(corners) for _, _, corners in record.BENCHES)
+    assert not any(label.startswith(record.WHOLE) for label in runs)
