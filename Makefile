@@ -92,7 +92,7 @@ crossings-dqs: build
 	$(PYTHON) -m araqsel.record crossings_dqs -- $(SIGNOFF) sim benches/crossings.toml dqs --corner fast_low_supply,slow_low_passives -j 2 --out build/records/crossings_dqs
 
 dr4: build
-	$(PYTHON) -m araqsel.record dr4 --cpu --parallel 4 -- $(SIGNOFF) -j 4
+	$(PYTHON) -m araqsel.record dr4 --cpu --benches-only --parallel 4 -- $(SIGNOFF) -j 2
 
 clean:
 	rm -rf build

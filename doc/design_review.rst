@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was shown by a concrete failing case. A second reading of the plan added R1 and R2, the review of the changed plan added C1 to C4, and R3 to R6 were found in the first corner and layout runs. The table records the fix taken and the run or test that covers it. A run named here is a make target whose output is kept under ``records/``, failures included.
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was shown by a concrete failing case. A second reading of the plan added R1 and R2, the review of the changed plan added C1 to C4, R3 to R6 were found in the first corner and layout runs, and R7 in the first path-fit records. The table records the fix taken and the run or test that covers it. A run named here is a make target whose output is kept under ``records/``, failures included.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The agreement row would compare a 95 dB mismatch leak with the transient's numerical floor.
      - serious
      - The agreement runs drive the I pair through 1 kOhm and the Q pair through 100 Ohm, and the model runs noise-free.
-     - ``make dr3`` repeats the dqs bench for SEL 0 at reltol=1e-4 at tt, slow and fast. On the same design, ``make dr4`` ran it at reltol=1e-3 (the sign-off's): image rejection 76.56, 78.23 and 77.28 dB against 76.57, 78.14 and 77.19 dB, THD of the I channel -84.7, -86.6 and -79.3 dBc against -85.1, -86.5 and -80.1 dBc, and of the Q channel -92.5, -86.9 and -94.0 dBc against -93.7, -86.8 and -93.5 dBc. The image rejection moves by 0.1 dB or less, so the sign-off's reltol does not set it. With ideal paths and its noise from ``make noise``, the model gives a median of 77.5 dB over seeds 0 to 29 (``make model``), the noise floor named in the failing case, so the model runs noise-free in the agreement. The agreement bench is not built yet (listed in ``signoff/pending``).
+     - ``make dr3`` repeats the dqs bench for SEL 0 at reltol=1e-4 at tt, slow and fast. On the same design, ``make dr4`` ran it at reltol=1e-3 (the sign-off's): image rejection 76.56, 78.23 and 77.28 dB against 76.57, 78.14 and 77.19 dB, THD of the I channel -84.7, -86.6 and -79.3 dBc against -85.1, -86.5 and -80.1 dBc, and of the Q channel -92.5, -86.9 and -94.0 dBc against -93.7, -86.8 and -93.5 dBc. The image rejection moves by 0.1 dB or less, so the sign-off's reltol does not set it. With ideal paths and its noise from ``make noise``, the model gives a median of 77.5 dB over seeds 0 to 29 (``make model``), the noise floor named in the failing case, so the model runs noise-free in the agreement. The agreement bench fits the model from the path-fit frames of its own record and then reads the image tone from the same transient. Its trial run at tt with nominal devices (``signoff sim signoff/araqsel.toml agreement --corner tt --samples 0`` at revision f53205b) gave 54.15 dB from the model and 54.05 dB from the transistors, leaks of 783 and 792 uV, so the imbalance leak stands about 20 dB above the 76.6 dB that the transistors leave at nominal.
    * - DR4
      - Six dqs runs, 30 mismatch samples and the faults reach 186 to 380 CPU-minutes against 150.
      - serious
@@ -95,8 +95,8 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - C3
      - A 100 ps delay on bp_b leaves the model's image rejection near 77 dB, so the planned model fault cannot fail its row.
      - moderate
-     - The model fault will be a slip in a schematic block that the fitted path gains see, such as bank B's multiplexer path wired straight.
-     - Not built yet: it waits for the model (listed in ``signoff/pending``).
+     - The model fault is a slip in a schematic block that the fitted path gains see: bank B's multiplexer path wired straight.
+     - ``tests/faults/mux_bank_b_straight.patch``, a [[fault]] command that runs the mismatch bench once at nominal devices under ``tests/faults/model_nominal.toml`` (its row holds model_irr_db to 38 dB). Its trial run gave -3.0 dB, with both fitted bank B gains at -0.999; the 30-sample rerun would cost about half the sign-off.
    * - C4
      - A broken macro still draws about 480 uW, so a power-only bench passes it.
      - moderate
@@ -115,10 +115,16 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - R5
      - Both CMFB phases are high in reset, which ties the OTA outputs to VCM and holds VCM at 1.20 V instead of 0.99 V at tt. VCM needs about 2 us after reset to settle, and a dqs record taken during that time read 12 dB more THD at the slow corner.
      - moderate
-     - The dqs and core records start after VCM has settled. The reset state itself is not changed yet.
+     - The core record starts at 1.93 us, after VCM has settled. The dqs record starts at 1.33 us: started there instead of at 2.67 us, its image rejection was the same to 0.001 dB at tt and slow for SEL 0, and THD read -90.7 and -90.9 dBc in the I channel, -91.3 and -87.5 dBc in the Q channel (scratch runs of the dqs deck with only that start changed, not kept in the records). The mismatch and agreement path-fit frames start at 0.43 us, while VCM is still 66 mV high. The reset state itself is not changed: no state tried brought VCM and the OTA common modes within 1 mV by 0.4 us.
      - Listed in ``signoff/pending`` (vcm_reset_state).
    * - R6
      - The self-image reads -50.1 dBc at the slow corner (SEL 0), which is what a tracking delay of about 1.1 ns between the channels gives (mirror amplitude of half the tone's phase over that delay), against the 0.3 ns budget. The I capacitors' bottom plates are held by OTA I in auto-zero while they track, and the banks' go straight to VCM, so the I channel follows the input later.
      - minor
      - No row holds the self-image, and a delay common to a whole channel leaks nothing into the image. No trim was made: matching the delay would need about 2 kOhm more in each bank's bottom-plate path, which the 2 kOhm switch budget does not allow, and OTA I's output impedance does not track such a resistor over the corners.
      - The dqs bench prints self_image_dbc at every corner. In ``make dr4`` it reads -53.6 and -55.3 dBc at tt, -51.9 and -53.0 dBc at slow and -56.7 and -59.1 dBc at fast (SEL 0 and 1), and the macro bench with the kit-cell phase generator -54.0 dBc at tt.
+   * - R7
+     - The core and mismatch testbenches stepped their inputs in tick 6, when the bank that had just sampled still floats. The step reached its plates through the selectors' off capacitance, so the core bench read gain_c_plus and gain_d_plus about 0.5 % low and 77.7 dB of image rejection from the path gains at tt.
+     - moderate
+     - Inputs now step in tick 8, while both channels hold. The circuit is unchanged (note: Input steps in tick 6 reached the bank that had just sampled).
+     - The core bench at tt for SEL 0 then reads all eight gains within 1.4e-4 and 96.2 dB. The path-fit frames of the mismatch and agreement benches step in tick 8 too.
+

@@ -84,6 +84,13 @@ A delay error grows with the IF, so the image rejection of the bank B skew falls
 
 ![model image rejection against IF](doc/model_image_rejection.png)
 
+## Path fit and agreement
+
+The mismatch bench fits the model to each mismatch sample from one record (`benches/stimulus.sp`), in frames of the phase generator's sequence. A frame without input gives the offset of every slot. Then the I pins, and after them the Q pins, carry a ramp from -0.3 V to +0.3 V over eight samples, so every path of that pair is sampled twice, four samples apart. The two outputs give the path's gain, and their lag behind the ramp its delay (`araqsel/path_fit.py`). Only one pair is driven at a time, and every ramp frame ends on a sample whose Q slot takes the idle pair, because OTA Q carries about 0.2 % of a sample into the next one and would bias the next bank's path. The inputs step in tick 8, while both channels hold (note: Input steps in tick 6 reached the bank that had just sampled). The record ends 2.47 us after reset. The post prints both channels' offsets, each bank's Q offset, the model's image rejection for both selections and the worse one (model_irr_db, with the noise estimate and a fixed noise seed, and noise-free), the differences a - b and c - d at 937.5 kHz (design review DR7), and every path's gain and delay, and leaves the fitted parameters in `model_parameters.json`.
+
+The agreement bench (`araqsel/agreement_bench.py`) runs the same frames with the I pair driven through 1 kOhm and the Q pair through 100 Ohm per side, then the dqs bench's image tone for SEL 0, in one transient of each mismatch sample. The model is fitted from the frames and run noise-free. Both image rejections are read from the image record alone, as the image tone's own product over the two products that the mismatch paths leave, and irr_difference_db is the model's minus the transistors'. Both leaks are printed in uV.
+
+
 ## Running it
 
 Two commands do the set-up and the main work, on a machine with the tools below:
@@ -95,7 +102,7 @@ make test         # installs the Python packages, builds the logic and the core,
 
 `make dqs` prints, for each SEL value, the image rejection (irr_db), the THD of both channels, the gain and the self-image at the macro's pins, and then holds them to the rows. Its two runs go side by side and take 17.5 CPU-minutes together (`make dr4`). `bash .ci/run` is the full sign-off: it runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
-`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner and of both whole sign-off runs), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`), `make noise` (the OTA noise estimate) and `make model` (the model sweeps and their plot). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture. `python3 -m araqsel.logic_bench` runs the phase generator's self-checking testbench and its reset test in Icarus, and `make flow` runs the flow bench under `build/flow/`.
+`make signoff` runs the macro's configuration alone. The design-review runs are make targets that keep their output, failures too, under `records/`: `make dr1` (switches at the slow corner), `make dr2` (OTA headroom), `make dr3` (the dqs bench at reltol=1e-4), `make dr4` (the CPU time of every bench at each corner, each run apart), `make dr5` (hold settling), `make dr6` (source common mode at VCM +- 50 mV), `make ota-offset` (each OTA device's share of the offset), `make ota-offset-spread` (OTA Q's offset over 100 mismatch samples), `make crossings` and `make crossings-dqs` (the shortest benches and the dqs bench at the corner crossings of `benches/crossings.toml`), `make noise` (the OTA noise estimate) and `make model` (the model sweeps and their plot). `make layout` draws the core under `build/layout/`, and `make picture` renders its picture. `python3 -m araqsel.logic_bench` runs the phase generator's self-checking testbench and its reset test in Icarus, and `make flow` runs the flow bench under `build/flow/`.
 
 The project needs ngspice (with d_cosim), Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and OpenSTA (`openroad`, `sta`), the OpenROAD flow scripts with `$FLOW_HOME` set to their `flow` folder, Python 3 with pip, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/araqsel.toml` simulates every bench at the typical, slow and fast corners and holds each figure to the specification, and `signoff run signoff/araqsel_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS in Netgen, the core bench on its extraction). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
