@@ -1,16 +1,14 @@
 """Image rejection of the model against the transistors, on one mismatch sample."""
 
-import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from araqsel import mismatch_post, model, pairing, path_fit, spectrum
-from araqsel.bias_bench import _ERROR, BenchError, environment
+from araqsel.bias_bench import BenchError, environment, run_deck
 
 SEL = 0
 # A driver imbalance between the pairs leaks about 57 dB through the tracking of the I
@@ -57,6 +55,7 @@ TONE_WINDOW = 4
 # 937.5 kHz at 10 MS/s is bin 3 of 32
 INPUT_BIN = 3
 
+
 def stimulus(text, values):
     """The shared stimulus with some of its parameters set."""
     for name, value in values.items():
@@ -86,19 +85,7 @@ def deck(root, kit, header, netlist, folder):
 
 
 def simulate(root, kit, header, netlist, folder):
-    path = Path(folder) / "agreement.sp"
-    path.write_text(deck(root, kit, header, netlist, folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice did not run: {error}") from None
-    log = done.stdout + done.stderr
-    (Path(folder) / "agreement.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see agreement.log")
-    errors = [match.group(0).strip() for match in _ERROR.finditer(log)]
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[0]}")
+    run_deck(folder, "agreement", deck(root, kit, header, netlist, folder))
     return Path(folder) / TABLE
 
 
@@ -124,9 +111,7 @@ def image_figures(image_record, sel):
 
 
 def figures(table_path, sel=SEL):
-    table = pairing.read_table(table_path, list(mismatch_post.NAMES.values()))
-    pairs = pairing.pair_samples(table, mismatch_post.NAMES)
-    parameters, _ = path_fit.fit(pairs)
+    pairs, parameters, _ = mismatch_post.fitted(table_path)
 
     transistor_record, _ = pairing.record(pairs, TONE_WINDOW, spectrum.RECORD)
     _, model_record = model.records(parameters, sel)
@@ -150,10 +135,7 @@ def main():
             ValueError, OSError) as error:
         print(f"agreement_bench: {error}", file=sys.stderr)
         return 1
-    with open(os.path.join(folder, mismatch_post.PARAMETERS), "w") as handle:
-        json.dump(parameters, handle, indent=1)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    mismatch_post.report(folder, values, parameters)
     return 0
 
 

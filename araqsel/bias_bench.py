@@ -91,8 +91,8 @@ def read_values(log, names):
     return values
 
 
-def simulate(folder, name, text, codes):
-    """Run one deck in folder and return {code: IBIAS in uA}."""
+def run_deck(folder, name, text):
+    """Write the deck name.sp in folder, run it in ngspice and return its log. An error line fails."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     try:
@@ -103,7 +103,13 @@ def simulate(folder, name, text, codes):
     (Path(folder) / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}, see {name}.log")
-    values = read_values(log, [f"ibias_code_{code}" for code in codes])
+    read_values(log, [])
+    return log
+
+
+def simulate(folder, name, text, codes):
+    """Run one deck in folder and return {code: IBIAS in uA}."""
+    values = read_values(run_deck(folder, name, text), [f"ibias_code_{code}" for code in codes])
     return {code: values[f"ibias_code_{code}"] for code in codes}
 
 

@@ -43,10 +43,15 @@ def offsets(slot_offsets):
     }
 
 
-def figures(path):
+def fitted(path):
+    """The pairs of a record and the model parameters and slot offsets fitted from its frames."""
     table = pairing.read_table(path, list(NAMES.values()))
     pairs = pairing.pair_samples(table, NAMES)
-    parameters, slot_offsets = path_fit.fit(pairs)
+    return (pairs, *path_fit.fit(pairs))
+
+
+def figures(path):
+    _, parameters, slot_offsets = fitted(path)
 
     values = offsets(slot_offsets)
     irr, _ = model.worst_image_rejection_db(parameters, noise_seed=NOISE_SEED)
@@ -66,6 +71,14 @@ def figures(path):
     return values, parameters
 
 
+def report(directory, values, parameters):
+    """Print the figures and leave the fitted parameters beside them."""
+    with open(os.path.join(directory, PARAMETERS), "w") as handle:
+        json.dump(parameters, handle, indent=1)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if directory is None:
@@ -76,10 +89,7 @@ def main():
     except (pairing.PairingError, path_fit.FitError, model.ModelError, ValueError) as error:
         print(f"mismatch_post: {error}", file=sys.stderr)
         return 1
-    with open(os.path.join(directory, PARAMETERS), "w") as handle:
-        json.dump(parameters, handle, indent=1)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report(directory, values, parameters)
     return 0
 
 

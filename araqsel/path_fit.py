@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from araqsel import core_post, model
+from araqsel import model
 
 NO_INPUT, RAMP_I, RAMP_Q = 1, 2, 3
 RAMP_FRAMES = {"I": RAMP_I, "Q": RAMP_Q}
@@ -79,7 +79,7 @@ def fit(pairs):
 
     paths = {}
     slot_offsets = {"i": [0.0] * SAMPLES_PER_FRAME, "q": [0.0] * SAMPLES_PER_FRAME}
-    for phase, channel, gain_name, sign, source in core_post.slots(FIT_SEL):
+    for phase, channel, name, sign, source in model.slots(FIT_SEL):
         offset = _output(chosen[NO_INPUT][phase], channel)
         slot_offsets[channel][phase] = offset
 
@@ -89,7 +89,7 @@ def fit(pairs):
         gain = (outputs[1] - outputs[0]) / (sign * (inputs[1] - inputs[0]))
         delay = float(np.mean(inputs - outputs / (sign * gain))) / slopes[source]
 
-        paths[gain_name.removeprefix("gain_")] = {"gain": float(gain), "delay_s": delay}
+        paths[name] = {"gain": float(gain), "delay_s": delay}
 
     alternation = np.array([1, -1, 1, -1])
     offsets = {}
