@@ -18,6 +18,30 @@ def held(values, index):
     return values[index] if index >= 0 else 0.0
 
 
+def macro_pins(time, first_tick0, i_out, q_out, in_frame, q_slot_shift=0):
+    """Sampler clock, OUTP - OUTN, IQ and FRAME of a macro that gives i_out and q_out each period."""
+    sample_clock = np.zeros_like(time)
+    output = np.zeros_like(time)
+    iq = np.zeros_like(time)
+    frame_signal = np.zeros_like(time)
+    for period in range(len(i_out)):
+        start = first_tick0 + period * PERIOD
+        tick = (time - start) / TICK
+        inside = (tick >= 0) & (tick < 16)
+        high = inside & (((tick >= 7) & (tick < 12)) | (tick >= 15) | (tick < 4))
+        sample_clock[high] = VDD
+        iq[inside & (tick >= 7) & (tick < 15)] = VDD
+        if in_frame(period):
+            frame_signal[inside & (tick >= 7) & (tick < 15)] = VDD
+        output[inside & (tick >= 7) & (tick < 15)] = i_out[period]
+        output[inside & (tick >= 15)] = held(q_out, period - q_slot_shift)
+        output[inside & (tick < 7)] = held(q_out, period - 1 - q_slot_shift)
+
+    # before the first tick 0 the sampler clock idles high
+    sample_clock[time < first_tick0] = VDD
+    return sample_clock, output, iq, frame_signal
+
+
 def make_table(sel=0, gains=(1, 1, 1, 1), scale=1.0, q_slot_shift=0, frame_phase=0,
                cubic_i=0.0, cubic_q=0.0, frame=True, amplitude=AMPLITUDE,
                offsets=(0.0, 0.0, 0.0)):
@@ -56,25 +80,8 @@ def make_table(sel=0, gains=(1, 1, 1, 1), scale=1.0, q_slot_shift=0, frame_phase
         i_out.append(scale * (i_sample - cubic_i * i_sample ** 3) + offsets[0])
         q_out.append(scale * (q_sample - cubic_q * q_sample ** 3) + offsets[1 + phase % 2])
 
-    sample_clock = np.zeros_like(time)
-    output = np.zeros_like(time)
-    iq = np.zeros_like(time)
-    frame_signal = np.zeros_like(time)
-    for period in range(periods):
-        start = FIRST_TICK0 + period * PERIOD
-        tick = (time - start) / TICK
-        inside = (tick >= 0) & (tick < 16)
-        high = inside & (((tick >= 7) & (tick < 12)) | (tick >= 15) | (tick < 4))
-        sample_clock[high] = VDD
-        iq[inside & (tick >= 7) & (tick < 15)] = VDD
-        if frame and period % 4 == frame_phase:
-            frame_signal[inside & (tick >= 7) & (tick < 15)] = VDD
-        output[inside & (tick >= 7) & (tick < 15)] = i_out[period]
-        output[inside & (tick >= 15)] = held(q_out, period - q_slot_shift)
-        output[inside & (tick < 7)] = held(q_out, period - 1 - q_slot_shift)
-
-    # before the first tick 0 the sampler clock idles high
-    sample_clock[time < FIRST_TICK0] = VDD
+    sample_clock, output, iq, frame_signal = macro_pins(
+        time, FIRST_TICK0, i_out, q_out, lambda period: frame and period % 4 == frame_phase, q_slot_shift)
 
     instants = time
     window = np.where((instants >= WANTED[0]) & (instants < WANTED[1]), 1.0,

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import synthetic_dqs
 from araqsel import core_post
 
 PERIOD = 100e-9
@@ -9,7 +10,6 @@ TICK = PERIOD / 16
 STEP = 0.25e-9
 # every edge falls halfway between two rows, so that an interpolated crossing lands on it
 FIRST_TICK0 = 37.0e-9 + STEP / 2
-VDD = 1.8
 LEVEL = 0.3
 FIRST = 4
 TONE = 937.5e3
@@ -74,23 +74,8 @@ def make_table(paths=None, slot_offsets=None, first=FIRST, tone_sel=None, vcm_dr
         i_out.append(values[0])
         q_out.append(values[1])
 
-    sample_clock = np.zeros_like(time)
-    output = np.zeros_like(time)
-    iq = np.zeros_like(time)
-    frame = np.zeros_like(time)
-    for period in range(periods):
-        start = FIRST_TICK0 + period * PERIOD
-        tick = (time - start) / TICK
-        inside = (tick >= 0) & (tick < 16)
-        sample_clock[inside & (((tick >= 7) & (tick < 12)) | (tick >= 15) | (tick < 4))] = VDD
-        iq[inside & (tick >= 7) & (tick < 15)] = VDD
-        if (period + 1) % 4 == 0:
-            frame[inside & (tick >= 7) & (tick < 15)] = VDD
-        output[inside & (tick >= 7) & (tick < 15)] = i_out[period]
-        output[inside & (tick >= 15)] = q_out[period]
-        if period > 0:
-            output[inside & (tick < 7)] = q_out[period - 1]
-    sample_clock[time < FIRST_TICK0] = VDD
+    sample_clock, output, iq, frame = synthetic_dqs.macro_pins(
+        time, FIRST_TICK0, i_out, q_out, lambda period: (period + 1) % 4 == 0)
 
     window = np.zeros_like(time)
     if windows:
@@ -112,9 +97,4 @@ def make_table(paths=None, slot_offsets=None, first=FIRST, tone_sel=None, vcm_dr
     }
 
 
-def write_table(path, table):
-    names = list(table)
-    columns = np.column_stack([table[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, columns, fmt="%.9e")
+write_table = synthetic_dqs.write_table
