@@ -1,4 +1,4 @@
-"""Plots of the datasheet from the bench runs of one make dr4 record."""
+"""Plots of the datasheet from the spec folder of one sign-off run."""
 
 import argparse
 import re
@@ -35,9 +35,9 @@ def figures(folder):
 
 
 def runs(record, bench, corner):
-    """Run folders of one bench at one corner, in the folder that make dr4 gave it."""
-    found = sorted(path for path in (Path(record) / f"{bench}-{corner}" / "spec" / bench).glob(f"{corner}*")
-                   if path.is_dir())
+    """Run folders of one bench at one corner, under the spec folder of a sign-off run."""
+    found = sorted((path for path in (Path(record) / bench).glob(f"{corner}*") if path.is_dir()),
+                   key=lambda path: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", path.name)])
     if not found:
         raise PlotError(f"no {bench} runs at {corner} under {record}")
     return found
@@ -50,7 +50,7 @@ def parameter(folder, name):
     return float(match.group(1).rstrip("."))
 
 
-def plot_spectra(record, output, pyplot):
+def plot_spectra(record, output, pyplot, label):
     figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
     for axis, sel in zip(axes, (0, 1)):
         folder = next((path for path in runs(record, "dqs", "tt") if parameter(path, "sel") == sel), None)
@@ -65,10 +65,10 @@ def plot_spectra(record, output, pyplot):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("power (dB below the wanted tone)")
     axes[1].legend(fontsize=8, loc="lower right")
-    finish(figure, output, record)
+    finish(figure, output, label)
 
 
-def plot_corners(record, output, pyplot):
+def plot_corners(record, output, pyplot, label):
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     for offset, sel, colour in ((-0.15, 0, "tab:blue"), (0.15, 1, "tab:orange")):
         values = []
@@ -83,10 +83,10 @@ def plot_corners(record, output, pyplot):
     axis.set_ylabel("image rejection (dB)")
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(alpha=0.3, axis="y")
-    finish(figure, output, record)
+    finish(figure, output, label)
 
 
-def plot_model_samples(record, output, pyplot):
+def plot_model_samples(record, output, pyplot, label):
     folders = runs(record, "mismatch", "tt")
     values = np.array([figures(folder)["model_irr_db"] for folder in folders])
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=100)
@@ -97,10 +97,10 @@ def plot_model_samples(record, output, pyplot):
     axis.set_ylim(0, max(100, values.max() + 5))
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(alpha=0.3)
-    finish(figure, output, record)
+    finish(figure, output, label)
 
 
-def plot_bias(record, output, pyplot):
+def plot_bias(record, output, pyplot, label):
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")):
         points = {}
@@ -116,11 +116,11 @@ def plot_bias(record, output, pyplot):
     axis.set_ylabel("IBIAS after the 27 C trim (uA)")
     axis.legend(fontsize=6, ncol=3, loc="lower center")
     axis.grid(alpha=0.3)
-    finish(figure, output, record)
+    finish(figure, output, label)
 
 
-def finish(figure, output, record):
-    figure.text(0.01, 0.01, f"made by python3 -m araqsel.plot_datasheet from {record}", fontsize=6, color="gray")
+def finish(figure, output, label):
+    figure.text(0.01, 0.01, f"made by python3 -m araqsel.plot_datasheet from {label}", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -135,8 +135,9 @@ PLOTS = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m araqsel.plot_datasheet")
-    parser.add_argument("record", help="the folder of one make dr4 record, such as build/records/dr4")
+    parser.add_argument("record", help="the spec folder of one sign-off run, such as build/signoff/araqsel/spec")
     parser.add_argument("output", help="folder for the PNG files")
+    parser.add_argument("--label", required=True, help="the run that made the folder")
     options = parser.parse_args(argv)
 
     import matplotlib
@@ -145,7 +146,7 @@ def main(argv=None):
 
     try:
         for name, plot in PLOTS.items():
-            plot(options.record, Path(options.output) / name, pyplot)
+            plot(options.record, Path(options.output) / name, pyplot, options.label)
     except (OSError, PlotError, KeyError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

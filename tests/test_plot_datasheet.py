@@ -26,4 +26,4 @@ def test_run_names_give_their_parameters():
 
 
 def test_a_missing_record_fails(tmp_path):
-    assert plot_datasheet.main([str(tmp_path / "none"), str(tmp_path)]) == 1
+    assert plot_datasheet.main([str(tmp_path / "none"), str(tmp_path), "--label", "none"]) == 1

@@ -21,26 +21,39 @@ The sampling core (selectors, the I capacitors and Q banks A and B, and their sw
 
 ## Results
 
-The figures below come from `make dr4` at revision 4b0c6e8 on 2026-12-23 (`records/dr4.txt`): its whole `signoff run` of each configuration, whose benches gave the same figures as the same benches run apart in that record. In every bench that holds the sampling core, the core is its extraction from the drawn layout and the other blocks are schematic (the bias and start-up benches hold the bias block alone); the phase generator is its RTL in d_cosim except in the macro bench, which simulates its kit cells. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Each dqs figure is read from OUTP - OUTN at the macro's pins 1 ns before the next stage's clock falls, with the next stage connected as the load.
+The figures below come from `.ci/run` on a clean clone at revision fee6291 on 2026-12-23, whose `signoff run signoff/araqsel.toml` passed all 23 rows. In every bench that holds the sampling core, the core is its extraction from the drawn layout and the other blocks are schematic (the bias and start-up benches hold the bias block alone). The phase generator is its RTL in d_cosim, except in the macro bench, which simulates its kit cells. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Each dqs figure is read from OUTP - OUTN at the macro's pins 1 ns before the next stage's clock falls, with the next stage connected as the load.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Image rejection, SEL 0 and 1 (extracted core) | 38 dB or more, 45 dB goal at tt | 76.6 and 74.4 dB | 78.1 and 76.8 dB | 77.2 and 73.9 dB |
-| THD of the I channel, worse SEL (extracted core) | -55 dBc or less | -84.1 dBc | -81.9 dBc | -78.7 dBc |
-| THD of the Q channel, worse SEL (extracted core) | -55 dBc or less | -88.1 dBc | -86.6 dBc | -86.8 dBc |
+| THD of the I channel, worse SEL (extracted core) | -55 dBc or less | -88.7 dBc | -85.2 dBc | -79.8 dBc |
+| THD of the Q channel, worse SEL (extracted core) | -55 dBc or less | -89.8 dBc | -87.5 dBc | -87.6 dBc |
 | Power from both supplies, kit-cell phase generator (extracted core) | 1000 uW or less | 519.6 uW | | |
-| Offset of the I channel, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -0.10 to 0.10 mV | | |
-| Offset of the Q channel, worse bank, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -4.59 to 4.90 mV | | |
+| Offset of the I channel, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -0.12 to 0.13 mV | | |
+| Offset of the Q channel, worse bank, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -4.85 to 4.66 mV | | |
+| Model image rejection, worst of 30 samples, worse SEL (model fitted per sample) | 38 dB or more | 76.1 dB | | |
+| Model minus transistor image rejection, 3 samples (model and extracted core) | within 3 dB | -0.20 to 0.03 dB | | |
 | Bias error after the 27 C trim, worst of 9 points (schematic bias block alone) | within 5 % | 1.77 % | 1.83 % | -1.39 % |
-| Bias start-up from the start of a 1 us ramp (schematic bias block alone) | 10 us or less | 3.95 us | 3.52 us | 3.89 us |
+| Bias start-up from the start of a 1 us ramp (schematic bias block alone) | 10 us or less | 3.95 us | 3.52 us | 3.90 us |
 | OTA phase margin in hold, I and Q (extracted core) | 60 degrees or more | 69.9 and 66.7 | 69.7 and 66.6 | 70.1 and 66.7 |
 | OTA phase margin in auto-zero (extracted core) | 60 degrees or more | 75.2 | 77.0 | 73.3 |
 | Common-mode loop phase margin, I and Q (extracted core) | 60 degrees or more | 83.4 and 83.1 | 83.5 and 83.2 | 83.9 and 83.5 |
-| Core image rejection from the fitted path gains, SEL 0 and 1 (extracted core) | 38 dB or more | 77.7 and 78.2 dB | 78.4 and 79.3 dB | 77.0 and 77.2 dB |
+| Phase generator: self-checking bench failures, unknown outputs after reset | 0 | 0 and 0 | | |
+| Phase generator flow: routing violations, setup and hold slack | 0, 0 ns or more | 0 | setup 0.756, hold 0.193 ns | setup 4.625, hold 0.102 ns |
 
-Other figures of the same runs, which no row holds: the gain from input to the pins is -0.021, -0.018 and -0.029 dB at tt, slow and fast, and the self-image (the wanted tone's own mirror) -53.6, -51.9 and -56.7 dBc for SEL 0, which a tracking delay of about 1 ns between the I and Q channels gives (design review R6). The macro bench at tt draws 390.4 uW from VDDA and 129.3 uW from VDDD, and with the kit-cell phase generator it reads a gain of -0.022 dB, a self-image of -54.0 dBc and THD of -72.4 and -79.4 dBc: the kit cells raise the I channel's error floor by about 10 dB against the RTL runs, most likely through the later rise of az_i after trk_i, which no run has confirmed yet (note: Error floor of the I channel with the kit-cell phase generator). Each bank of the Q channel gives -4.77 to 4.39 mV (bank A) and -4.35 to 4.77 mV (bank B) at 3 sigma in that mismatch run, over the 4 mV of the plan's offset budget, while the 6 mV row is met. OTA Q's own output sigma over 100 samples is 1.05 mV (`make ota-offset-spread`, `records/ota_offset_spread.txt`), within the 1.3 mV that the budget gives it, so the 30 samples of the sign-off draw high; the bank budget stays listed in `signoff/pending` (note: OTA offset in the Q channel).
+Other figures of the same run, which no row holds: the gain from input to the pins is -0.021, -0.018 and -0.029 dB at tt, slow and fast, and the self-image (the wanted tone's own mirror) -53.6, -51.8 and -56.6 dBc for SEL 0, which a tracking delay of about 1 ns between the I and Q channels gives (design review R6). The fitted delays show it directly: about 1.12 ns for the I channel's paths and 0.14 to 0.23 ns for the Q channel's at tt. The macro bench draws 390.4 uW from VDDA and 129.3 uW from VDDD, and with the kit-cell phase generator it reads a gain of -0.022 dB, a self-image of -54.0 dBc and THD of -72.4 and -79.4 dBc: the kit cells raise the I channel's error floor against the RTL runs, most likely through the later rise of az_i after trk_i, which no run has confirmed yet (note: Error floor of the I channel with the kit-cell phase generator). Each bank of the Q channel gives -4.78 to 4.38 mV (bank A) and -4.34 to 4.78 mV (bank B) at 3 sigma in the 30 samples, over the 4 mV of the plan's offset budget, while the 6 mV row is met. The model's image rejection over the 30 samples is 76.1 to 81.5 dB with the noise estimate and 75.5 to 87.7 dB without it. In the agreement bench, the 1 kOhm and 100 Ohm sources leak 775 to 796 uV in the transistors and 784 to 793 uV in the model, for image rejections near 54 dB.
 
-The drawn core is 176.6 by 100.3 um (17,709 um2), DRC clean in KLayout and Magic, with 72 devices and 37 ports matching in LVS and 1196 fF of extracted wiring capacitance. Its configuration, `signoff/araqsel_core.toml`, ended in SIGNOFF PASS in that record, with its planted fault (the outer bank A column on each side strapped to bank B's lines) caught by LVS. The macro's configuration ended in SIGNOFF OPEN: the rows of the model, of the agreement between model and transistors, and of the phase generator's own bench and flow are not built yet, and `signoff/pending` lists them and every other open item with its reason. The two whole runs took 117 CPU-minutes together, faults included.
+![dqs spectra at the typical corner](doc/dqs_spectra.png)
+
+![image rejection at each corner](doc/image_rejection_corners.png)
+
+![model image rejection over the 30 mismatch samples](doc/model_image_rejection_samples.png)
+
+![IBIAS against temperature after the trim](doc/ibias_temperature.png)
+
+The CPU time of each bench was last recorded by `make dr4` at revision 4b0c6e8 (`records/dr4.txt`), before the path fit and the agreement bench. A `make dr4` at 096e39e was stopped unfinished, so the benches added since have no record of their own. On the machine of the runs above, the stability bench takes 21 CPU-seconds against 13.5 in that record, and the sign-off does not keep within the 150 CPU-minutes of design review C1 (listed in `signoff/pending`, cpu_budget).
+
+The drawn core is 176.6 by 100.3 um (17,709 um2), DRC clean in KLayout and Magic, with 72 devices and 37 ports matching in LVS and 1196 fF of extracted wiring capacitance. Its configuration, `signoff/araqsel_core.toml`, ended in SIGNOFF PASS in the dr4 record at 4b0c6e8, with its planted fault (the outer bank A column on each side strapped to bank B's lines) caught by LVS. In the run at fee6291, the macro's configuration passed every row and caught its three planted faults (the cascode length at the stability bench, SEL applied at once at the logic bench, and bank B's multiplexer path wired straight at one mismatch run with nominal devices), and `signoff/pending` lists the open items that are not rows.
 
 The phase generator also goes through the stock OpenROAD flow for sky130hd with its own configuration under `flow/`, and the flow bench then times the routed netlist in OpenSTA, one corner per session, with the flow's extracted parasitics and the 5% derate on cells and nets. The kit has no Liberty views at -20 C or 85 C, so the slow corner is ss at 1.60 V and -40 C and the fast corner ff at 1.95 V and -40 C. An OpenSTA run on the synthesised netlist gave the least setup slack with that ss view (against ss at 100 C) and the least hold slack with that ff view (against ff at 100 C). The flow extracts one nominal RC corner, so both corners read the same parasitics. `signoff sim signoff/araqsel.toml flow` at revision d0d507e, after the dr4 record above, met all five rows in 3.7 CPU-minutes:
 
@@ -54,7 +67,6 @@ The phase generator also goes through the stock OpenROAD flow for sky130hd with 
 
 The corner crossings (fast and hot with low supply, sf, fs, and passives against transistors) ran outside the sign-off with the extracted core: `make crossings` (start-up, bias, stability, headroom and switches, at revision 8a990a0, `records/crossings.txt`) and `make crossings-dqs` (the dqs bench for SEL 0 at the two crossings with the least margin, at revision 84e66d9, which has the same circuits and layout, `records/crossings_dqs.txt`). Every row held there. The least margins are the bias error (-3.3 %) and the Q hold phase margin (65.9 degrees), both at ss with low passives, and the dqs bench gave 76.8 dB of image rejection at fast and hot with low supply and 77.0 dB at ss with low passives.
 
-![dqs spectra at the typical corner](doc/dqs_spectrum_tt.png)
 
 ## Model
 

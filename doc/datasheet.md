@@ -102,21 +102,39 @@ which `araqsel/trim.py` computes (`pick_code`). One step is 1/(24 + code) of the
 
 ## Characteristics
 
-Figures from the clean-clone `.ci/run` at revision 096e39e (tt at 1.8 V and 27 C, slow ss at 1.62 V and -20 C, fast ff at 1.98 V and 85 C). The sampling core is its extraction in every transient, the other blocks are schematic, and the phase generator is its RTL in d_cosim except in the macro bench.
+Every figure comes from `.ci/run` on a clean clone at revision fee6291 (tt at 1.8 V and 27 C, slow ss at 1.62 V and -20 C, fast ff at 1.98 V and 85 C). The sampling core is its extraction in every transient, the other blocks are schematic, and the phase generator is its RTL in d_cosim except in the macro bench. Minimum and maximum are over the corners (or the mismatch samples), and typical is tt with nominal devices.
 
 | Parameter | Source | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|---|
-| Model image rejection, worse SEL, 30 mismatch samples, with the noise estimate | model fitted per sample | 76.1 | 79.6 (mean) | 81.5 | dB |
+| Image rejection, SEL 0 and 1, 937.5 kHz, 0.8 V peak-to-peak | extracted core | 73.9 (fast, SEL 1) | 76.6 and 74.4 | 78.1 (slow, SEL 0) | dB |
+| THD of the I channel, 32-sample record | extracted core | -90.9 | -90.7 and -88.7 | -79.8 | dBc |
+| THD of the Q channel, 32-sample record | extracted core | -91.3 | -91.3 and -89.8 | -87.5 | dBc |
+| Conversion gain to the pins | extracted core | -0.029 | -0.021 | -0.018 | dB |
+| Self-image, SEL 0 and 1 | extracted core | -59.1 | -53.6 and -55.3 | -51.8 | dBc |
+| Power from both supplies (VDDA, VDDD) | extracted core, kit-cell phase generator | | 519.6 (390.4, 129.3) | | uW |
+| I channel offset, mean +- 3 sigma of 30 samples | extracted core | -0.12 | 0.003 | 0.13 | mV |
+| Q channel offset, worse bank, mean +- 3 sigma of 30 samples | extracted core | -4.85 | -0.09 | 4.66 | mV |
+| Model image rejection, worse SEL, 30 samples, with the noise estimate | model fitted per sample | 76.1 | 79.6 (mean) | 81.5 | dB |
 | Model minus transistor image rejection, 3 samples, 1 kOhm and 100 Ohm sources | model and extracted core | -0.20 | | 0.03 | dB |
-| Image leak in the agreement records, transistors | extracted core | 775 | | 796 | uV |
-| I channel offset, 30 samples (mean 0.003, sigma 0.042) | extracted core | -0.077 | | 0.084 | mV |
-| Q channel offset, worse bank, 30 samples (mean -0.09, sigma 1.59) | extracted core | -3.30 | | 2.83 | mV |
-| IBIAS after the 27 C trim, 27 points | schematic bias block | 9.86 | 10.07 | 10.18 | uA |
-| Bias start-up from a 1 us supply ramp | schematic bias block | 3.52 | 3.95 | 3.90 (fast) | us |
-| OTA phase margin in hold, I and Q | extracted core | 66.6 | | 70.1 | degrees |
-| Routing violations, setup and hold slack (slow, fast) | flow | 0 violations, setup 0.756 and 4.625 ns, hold 0.193 and 0.102 ns | | | |
+| Image leak in those records (transistors, model) | extracted core, model | 775 and 784 | | 796 and 793 | uV |
+| Noise per channel, I and Q (estimate) | .noise of the OTA and kT/C, `make noise` | 149 and 161 (slow) | 173 and 186 | 202 and 218 (fast) | uV rms |
+| IBIAS after the 27 C trim, 27 points | schematic bias block | 9.86 | 10.07 (mean) | 10.18 | uA |
+| Bias error after the trim | schematic bias block | -1.39 | | 1.83 | % |
+| Bias start-up from a 1 us supply ramp | schematic bias block | 3.52 | 3.95 | 3.95 | us |
+| OTA phase margin in hold, I and Q | extracted core | 66.6 | 69.9 and 66.7 | 70.1 | degrees |
+| OTA phase margin in auto-zero | extracted core | 73.3 | 75.2 | 77.0 | degrees |
+| Common-mode loop phase margin, I and Q | extracted core | 83.1 | 83.4 and 83.1 | 83.9 | degrees |
+| Phase generator setup and hold slack, slow and fast, 5 % derate | flow, routed | hold 0.102 | | setup 4.625 | ns |
 
-The dqs, macro and core figures of the same run are in its report and are not yet copied here.
+The noise figures are the model's estimate from `records/noise.txt`, not a transient result. The dqs records carry no noise, so image rejection and THD are noise-free.
+
+![dqs spectra at the typical corner](dqs_spectra.png)
+
+![image rejection at each corner](image_rejection_corners.png)
+
+![model image rejection over the 30 mismatch samples](model_image_rejection_samples.png)
+
+![IBIAS against temperature after the trim](ibias_temperature.png)
 
 ## Not run and open
 
