@@ -86,7 +86,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - With the kit-cell phase generator in every long transient, the sign-off with the extracted core and the faults reaches 220 to 295 CPU-minutes.
      - serious
      - The dqs, mismatch and core decks run the RTL in d_cosim without the 0.1 ns step limit. The layout fault is aimed at LVS.
-     - ``make dr4`` (117 CPU-minutes for both whole runs, faults included, at revision 4b0c6e8), and the wall time of ``.ci/run``. With the path fit (2.47 us per mismatch sample) and the agreement bench (5.73 us per sample) the sign-off is over the budget, and on the machine of the run at fee6291 ``.ci/run`` took over an hour on 8 cores; listed in ``signoff/pending`` (cpu_budget).
+     - ``make dr4`` (117 CPU-minutes for both whole runs, faults included, at revision 4b0c6e8), and the wall time of ``.ci/run``. With the path fit (2.47 us per mismatch sample) and the agreement bench (5.73 us per sample) the sign-off is over the budget, and on the machine of the run at fee6291 ``.ci/run`` took 1 h 17 min on 8 cores and 483 CPU-minutes; listed in ``signoff/pending`` (cpu_budget).
    * - C2
      - Averaging all Q samples cancels bank A's +alt against bank B's -alt, so offset_q hid a per-bank 3 sigma of about 6.8 mV.
      - serious
