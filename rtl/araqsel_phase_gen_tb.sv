@@ -6,9 +6,12 @@ module araqsel_phase_gen_tb;
   localparam int TICKS = 16;
   localparam int OUTPUTS = 23;
 
-  // the third CLK edge after RST_N rises starts tick 0 of sample 1
-  localparam int RELEASE_EDGES = 3;
-  localparam int FIRST_SAMPLE = 1;
+  // After RST_N rises, two edges release the synchroniser and 63 ticks of
+  // common-mode refresh follow, so edge 66 starts tick 0 of sample 0.
+  localparam int SYNC_EDGES = 2;
+  localparam int REFRESH_TICKS = 64;
+  localparam int RELEASE_EDGES = SYNC_EDGES + REFRESH_TICKS;
+  localparam int FIRST_SAMPLE = 0;
 
   // a frame takes SEL as sampled at the edge two ticks before its tick 0
   localparam int SEL_EDGES = 2;
@@ -38,15 +41,25 @@ module araqsel_phase_gen_tb;
     "mux_i", "mux_a", "mux_b", "cm1", "cm2", "iq", "frame"
   };
 
-  // reset state: selectors and multiplexer open, ota i in auto-zero,
-  // bank a across ota q, cmfb capacitors preset
-  function automatic logic [OUTPUTS-1:0] reset_state();
+  // reset and refresh state: selectors and multiplexer open, ota i in
+  // auto-zero, both banks across ota q with their bottom plates at vcm and
+  // its outputs shorted, bank a open in the last refresh tick; cm1 in reset,
+  // then cm1 and cm2 two ticks apart once the synchroniser releases
+  function automatic logic [OUTPUTS-1:0] reset_state(int edges_since_release);
     logic [OUTPUTS-1:0] levels = '0;
+    int refresh = edges_since_release - SYNC_EDGES;
     levels[0] = 1'b1;   // az_i
-    levels[13] = 1'b1;  // hld_a
+    levels[7] = 1'b1;   // bp_a
     levels[8] = 1'b1;   // bp_b
-    levels[19] = 1'b1;  // cm1
-    levels[20] = 1'b1;  // cm2
+    levels[13] = refresh < REFRESH_TICKS - 1;  // hld_a
+    levels[14] = 1'b1;  // hld_b
+    levels[15] = 1'b1;  // sh_q
+    if (refresh <= 0) begin
+      levels[19] = 1'b1;
+    end else begin
+      levels[19] = refresh % 4 == 0;
+      levels[20] = refresh % 4 == 2;
+    end
     return levels;
   endfunction
 
@@ -73,19 +86,20 @@ module araqsel_phase_gen_tb;
 
     // i channel
     levels[0] = between(t, 0, 4);
-    levels[1] = between(t, 0, 5) && i_input == "+I";
-    levels[2] = between(t, 0, 5) && i_input == "-I";
-    levels[3] = between(t, 0, 5) && i_input == "+Q";
-    levels[4] = between(t, 0, 5) && i_input == "-Q";
+    levels[1] = between(t, 1, 5) && i_input == "+I";
+    levels[2] = between(t, 1, 5) && i_input == "-I";
+    levels[3] = between(t, 1, 5) && i_input == "+Q";
+    levels[4] = between(t, 1, 5) && i_input == "-Q";
     levels[5] = between(t, 7, 14);
-    levels[6] = t == 5 || t == 6 || t == 15;
+    levels[6] = t == 6 || t == 15;
 
-    // q banks, bank a for even samples: track 7 (m-1) to 5 (m), bottom
-    // plates 7 (m-1) to 4 (m), hold 7 (m) to 5 (m+1), read 15 (m) to 4 (m+1)
+    // q banks, bank a for even samples: track 8 (m-1) to 5 (m), bottom
+    // plates 7 (m-1) to 4 (m), hold 7 (m) to 5 (m+1), read 15 (m) to 4 (m+1);
+    // bank b holds and reads sample -1 of the refresh state at the start
     for (int m = n - 1; m <= n + 1; m++) begin
-      if (m < 0) continue;
+      if (m < -1) continue;
       if (between(position, TICKS * m - 9, TICKS * m + 4)) levels[m % 2 ? 8 : 7] = 1'b1;
-      if (between(position, TICKS * m - 9, TICKS * m + 5)) begin
+      if (between(position, TICKS * m - 8, TICKS * m + 5)) begin
         if (m % 2 == 0) begin
           levels[9] |= q_input(m) == "+Q";
           levels[10] |= q_input(m) == "-Q";
@@ -147,7 +161,7 @@ module araqsel_phase_gen_tb;
   int failures = 0;
 
   task automatic compare(string where);
-    logic [OUTPUTS-1:0] want = running ? reference(sample, tick) : reset_state();
+    logic [OUTPUTS-1:0] want = running ? reference(sample, tick) : reset_state(since_release);
     for (int index = 0; index < OUTPUTS; index++) begin
       checks++;
       if (outputs[index] !== want[index]) begin

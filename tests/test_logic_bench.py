@@ -88,3 +88,18 @@ def test_selection_applied_at_once_is_counted(tmp_path, monkeypatch, capsys):
     assert logic_bench.main([]) == 0
     out = capsys.readouterr().out
     assert "unknown_outputs = 0" in out and "failures = 0" not in out
+
+
+@pytest.mark.parametrize("case", ["logic_selector_on_az_edge", "logic_bank_selector_on_bp_edge",
+                                  "logic_short_on_sampling_edge", "logic_refresh_in_step"])
+def test_edge_order_and_refresh_slips_are_counted(tmp_path, monkeypatch, capsys, case):
+    root = Path(__file__).parent.parent
+    for name in ("rtl/araqsel_phase_gen.sv", "rtl/araqsel_phase_gen_tb.sv", "rtl/araqsel_phase_gen_reset_tb.sv"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text((root / name).read_text())
+    patch = (root / "tests/cases" / f"{case}.patch").read_text()
+    assert subprocess.run(["patch", "-p1"], cwd=tmp_path, input=patch, text=True, capture_output=True).returncode == 0
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.chdir(tmp_path)
+    assert logic_bench.main([]) == 0
+    assert "failures = 0" not in capsys.readouterr().out
