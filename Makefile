@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff flow layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread noise model crossings crossings-dqs clean
+.PHONY: all setup build rtl cosim test dqs signoff flow layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread noise bias-codes reset clock-stand-in drivers-supply model crossings crossings-dqs clean
 
 all: build
 
@@ -78,6 +78,26 @@ ota-offset-spread: build
 noise: build
 	$(PYTHON) -m araqsel.record noise -- $(SIGNOFF) sim $(CONFIG) noise --corner tt,slow,fast -j 3 --out build/records/noise
 
+# IBIAS at all 16 trim codes, at 27 C and 1.8 V with the process and passives of each corner
+bias-codes: build
+	$(PYTHON) -m araqsel.record bias_codes -- $(SIGNOFF) sim $(CONFIG) bias_codes --corner tt,slow,fast -j $(JOBS) --out build/records/bias_codes
+
+# VCM and both OTA output common modes after reset release, from an operating point with every phase low
+reset: build
+	$(PYTHON) -m araqsel.record reset -- $(SIGNOFF) sim $(CONFIG) reset --corner tt,slow,fast -j 3 --out build/records/reset
+	$(PYTHON) -m araqsel.plot_reset build/records/reset/spec/reset doc/reset_settling.png
+
+# the dqs bench at the slow corner with the RTL clocked through a kit inverter, against the digital clock
+clock-stand-in: build
+	mkdir -p build/clock_check
+	sed 's|benches/clock_rtl.sp|benches/clock_cells_rtl.sp|' benches/dqs.sp > build/clock_check/dqs.sp
+	grep -q clock_cells_rtl build/clock_check/dqs.sp
+	$(PYTHON) -m araqsel.record clock_stand_in -- $(SIGNOFF) sim benches/clock_check.toml dqs_cell_clock --corner slow --at sel=0 -j 1 --out build/records/clock_stand_in
+
+# static current of the switch drivers from VDDA as VDDD falls below VDDA, phase inputs high and low
+drivers-supply: build
+	$(PYTHON) -m araqsel.record drivers_supply -- $(SIGNOFF) sim $(CONFIG) drivers_supply --corner tt,fast -j 2 --out build/records/drivers_supply
+
 # model sweeps too long for CI: image rejection against IF and against each path error, and the SNR with noise
 model: setup
 	$(PYTHON) -m araqsel.record model -- $(PYTHON) -m araqsel.model_sweeps tests/cases/model_nominal.json
@@ -91,8 +111,9 @@ crossings: build
 crossings-dqs: build
 	$(PYTHON) -m araqsel.record crossings_dqs -- $(SIGNOFF) sim benches/crossings.toml dqs --corner fast_low_supply,slow_low_passives -j 2 --out build/records/crossings_dqs
 
+# every bench at each of its corners apart, then one whole CI run alone
 dr4: build
-	$(PYTHON) -m araqsel.record dr4 --cpu --benches-only --parallel 4 -- $(SIGNOFF) -j 2
+	$(PYTHON) -m araqsel.record dr4 --cpu --benches-only --parallel 4 --ci-run -- $(SIGNOFF) -j 2
 
 clean:
 	rm -rf build

@@ -18,7 +18,8 @@ SOURCE_Q = "100"
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = "benches/cosim/araqsel_phase_gen_cosim.spice"
-INCLUDES = ("circuits/araqsel_analog.spice", "benches/fixture.sp", "benches/next_stage.sp")
+INCLUDES = ("circuits/araqsel_analog.spice", "benches/fixture.sp", "benches/clock_rtl.sp",
+            "benches/next_stage.sp")
 STIMULUS = "benches/stimulus.sp"
 
 SIGNALS = "v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd) v(vcm)"
@@ -49,7 +50,7 @@ wrdata {table} {signals}
 .end
 """
 
-TRAN = ".tran 1n {tend} 0 {tend}"
+TRAN = ".tran 1n {tend} 0 1n"
 TABLE = "agreement.dat"
 TONE_WINDOW = 4
 # 937.5 kHz at 10 MS/s is bin 3 of 32

@@ -26,8 +26,8 @@ TONE_BIN = 3
 # a pair counts as driven from 10 mV, and as idle below 0.1 mV
 LEAST_LEVEL = 10e-3
 IDLE_LEVEL = 1e-4
-# VCM recovers slowly from reset; a drift beyond this over the frames means the frames came too early
-VCM_DRIFT = 10e-3
+# the frames start once VCM is within 1 mV of its final level, so a larger drift means they came too early
+VCM_DRIFT = 1e-3
 
 SAMPLING = model.SAMPLING
 PATHS = model.LETTERS

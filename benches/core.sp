@@ -3,16 +3,17 @@ araqsel core: path gains of every sampling path from dc levels, phase generator 
 .include $ROOT/circuits/araqsel_analog.spice
 .include $ROOT/benches/cosim/araqsel_phase_gen_cosim.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/clock_rtl.sp
 .include $ROOT/benches/next_stage.sp
 
 .param sel=0
 .param level=0.3
 .param edge=1n
 .param period={16*tick}
-* The first period after reset is sample 1, so period k holds sample k+1 mod 4. The frames
-* begin once VCM has recovered from reset (about 2 us at the slow corner). OTA Q keeps a
-* trace of its previous sample, so an idle period separates the frames.
-.param first=19
+* Period k holds sample k. The frames begin at period 11, once VCM and both OTA output common
+* modes are within 1 mV of their final levels (1.49 us after reset release at the slow corner,
+* make reset). OTA Q keeps a trace of its previous sample, so an idle period separates the frames.
+.param first=11
 .param frame_i={tick0+first*period}
 .param frame_q={frame_i+5*period}
 .param frame_none={frame_q+5*period}
@@ -49,10 +50,10 @@ BIND ind 0 v=v(siip)-v(siin)
 BQND qnd 0 v=v(sqip)-v(sqin)
 BWINDOW window 0 v=((time>=frame_i) && (time<frame_i+4*period)) ? 1 : (((time>=frame_q) && (time<frame_q+4*period)) ? 2 : (((time>=frame_none) && (time<frame_none+4*period)) ? 3 : 0))
 
-* The print step of .tran is also ngspice's largest time step unless a larger one is given,
-* so the fourth argument lifts that limit. The clock edges still set breakpoints every tick.
+* A step longer than the 1 ns delay of the d_cosim outputs can end on a clock event that the
+* step control then rejects, which Icarus can't undo ("time reversal"), so steps stay within 1 ns.
 .option klu
-.tran 1n {tend} 0 {tend}
+.tran 1n {tend} 0 1n
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ araqsel dqs: wanted then image tone, 32-sample coherent records, phase generator
 .include $ROOT/circuits/araqsel_analog.spice
 .include $ROOT/benches/cosim/araqsel_phase_gen_cosim.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/clock_rtl.sp
 .include $ROOT/benches/next_stage.sp
 
 .param sel=0
@@ -12,20 +13,23 @@ araqsel dqs: wanted then image tone, 32-sample coherent records, phase generator
 .param amp=0.2
 .param fin=937.5k
 .param qsign={1-2*sel}
-* wanted record, flip of the q tone at a zero of its sine, image record
-* The wanted record starts 1.33 us after reset, while VCM still recovers from the reset
-* state (6 mV above its final value at tt). Started at 2.67 us instead, the image
-* rejection was the same to 0.001 dB at tt and slow.
-.param twanted={1.25/fin}
+* wanted record, flip of the q tone, image record
+* The wanted record starts at 1.6 us, once VCM and both OTA output common modes are within
+* 1 mV of their final levels (1.49 us after reset release at the slow corner, make reset), and
+* at a zero of the q tone's sine. The record lasts three tone periods, so the flip, a 1 ns ramp
+* of the q tone's sign, starts at a zero too.
+.param twanted={1.5/fin}
 .param tflip={twanted+3.2u}
 .param timage={tflip+0.2u}
 .param tend={timage+3.2u}
+.param edge=1n
+.func qflip(t) {1-2*min(max((t-tflip)/edge, 0), 1)}
 
 * quadrature tone through 1 kohm per side
 BIIP siip 0 v=vsrc+amp*cos(2*pi*fin*time)
 BIIN siin 0 v=vsrc-amp*cos(2*pi*fin*time)
-BQIP sqip 0 v=vsrc+amp*qsign*((time<tflip) ? 1 : -1)*sin(2*pi*fin*time)
-BQIN sqin 0 v=vsrc-amp*qsign*((time<tflip) ? 1 : -1)*sin(2*pi*fin*time)
+BQIP sqip 0 v=vsrc+amp*qsign*qflip(time)*sin(2*pi*fin*time)
+BQIN sqin 0 v=vsrc-amp*qsign*qflip(time)*sin(2*pi*fin*time)
 RIIP siip iip 1k
 RIIN siin iin 1k
 RQIP sqip qip 1k
@@ -48,7 +52,7 @@ BQND qnd 0 v=v(sqip)-v(sqin)
 BWINDOW window 0 v=((time>=twanted) && (time<tflip)) ? 1 : (((time>=timage) && (time<tend)) ? 2 : 0)
 
 .option klu
-.tran 1n {tend+0.15u}
+.tran 1n {tend+0.15u} 0 1n
 
 .control
 set num_threads=1

@@ -1,10 +1,13 @@
-* the testbench around the macro: supplies, clock, reset, select, trim and pin loads
-* tick 0 of the first sample starts at the fifth clock edge after reset release (tick0)
+* the testbench around the macro: supplies, reset, select, trim and pin loads
+* The clock comes from clock_cells.sp (kit-cell phase generator) or clock_rtl.sp (RTL in d_cosim).
+* Clock edges rise at tclk + k tick, and reset is released before edge k = 3. Two edges release
+* the synchroniser, and 64 ticks of common-mode refresh follow, so edge k = 68 starts tick 0 of
+* sample 0 (tick0).
 
 .param vcm0={0.55*vdd}
 .param tclk=2n
 .param tick=6.25n
-.param tick0={tclk+5*tick}
+.param tick0={tclk+68*tick}
 
 * supplies: macro apart from the testbench's own drivers
 VVDDA vdda 0 {vdd}
@@ -12,9 +15,7 @@ VVDDD vddd 0 {vdd}
 VBENCH vbench 0 {vdd}
 VVCMB vcmb 0 {vcm0}
 
-* clock, reset and select through kit cells
-VCLKSRC clk_src 0 pulse({vdd} 0 {tclk} 0.1n 0.1n {tick/2-0.1n} {tick})
-XCLK clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
+* reset and select through kit cells
 VRSTSRC rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
 XRST rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 VSELSRC sel_src 0 {sel*vdd}

@@ -3,6 +3,7 @@ araqsel mismatch: output offsets and the gain, timing and offset of every sampli
 .include $ROOT/circuits/araqsel_analog.spice
 .include $ROOT/benches/cosim/araqsel_phase_gen_cosim.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/clock_rtl.sp
 .include $ROOT/benches/next_stage.sp
 .include $ROOT/benches/stimulus.sp
 
@@ -19,10 +20,10 @@ XANALOG vdda 0 iip iin qip qin outp outn vcm ibias trim0 trim1 trim2 trim3
 * the output is read at the macro's pins, ahead of the next stage's own mismatch
 BOUTD outd 0 v=v(outp)-v(outn)
 
-* The print step of .tran is also ngspice's largest time step unless a larger one is given,
-* so the fourth argument lifts that limit. The clock edges still set breakpoints every tick.
+* A step longer than the 1 ns delay of the d_cosim outputs can end on a clock event that the
+* step control then rejects, which Icarus can't undo ("time reversal"), so steps stay within 1 ns.
 .option klu
-.tran 1n {fit_end} 0 {fit_end}
+.tran 1n {fit_end} 0 1n
 
 .control
 set num_threads=1

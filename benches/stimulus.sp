@@ -8,10 +8,12 @@
 .param rsq=1k
 .param period={16*tick}
 
-* Period k holds sample k+1 mod 4, so a multiple of 4 for first starts the frames at n mod 4 = 1.
-* Every ramp frame then ends on a sample whose Q slot takes the idle pair, because OTA Q
-* carries a trace of a full-scale sample into the next one.
-.param first=4
+* Period k holds sample k mod 4, so first = 1 mod 4 starts the frames at n mod 4 = 1. Every
+* ramp frame then ends on a sample whose Q slot takes the idle pair, because OTA Q carries a
+* trace of a full-scale sample into the next one. Period 9 is the first such period after VCM
+* and both OTA output common modes are within 1 mV of their final levels (1.29 us after reset
+* release at the typical corner, make reset).
+.param first=9
 .param level=0.3
 .param edge=1n
 .param frame_none={tick0+first*period}

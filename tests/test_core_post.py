@@ -211,9 +211,9 @@ def test_short_record_fails(tmp_path):
 
 
 def test_frames_before_vcm_settles_fail(tmp_path):
-    assert figures(tmp_path, vcm_drift=5e-3)["irr_db"] > 200
+    assert figures(tmp_path, vcm_drift=0.5e-3)["irr_db"] > 200
     with pytest.raises(core_post.CoreError):
-        figures(tmp_path, vcm_drift=30e-3)
+        figures(tmp_path, vcm_drift=3e-3)
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch):

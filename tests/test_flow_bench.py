@@ -115,7 +115,7 @@ def test_bad_sta_log_fails(old, new):
         flow_bench.read_slack(text.replace(old, new))
 
 
-# figures and limits
+# figures
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
 def test_figures_keep_corners_apart(order):
@@ -130,15 +130,6 @@ def test_missing_corner_fails():
         flow_bench.figures(0, {"slow": (0.5, 0.2)})
 
 
-@pytest.mark.parametrize("corner", ["slow", "fast"])
-def test_negative_slack_misses(corner):
-    slack = {"slow": (0.5, 0.2), "fast": (4.0, 0.1)}
-    slack[corner] = (0.5, -0.01)
-    assert flow_bench.failures(flow_bench.figures(0, slack)) == [f"hold_slack_{corner}_ns is -0.01"]
-    assert flow_bench.failures(flow_bench.figures(1, {"slow": (0.5, 0.2), "fast": (4.0, 0.1)})) \
-        == ["route_violations is 1"]
-
-
 # whole bench on fake tools
 
 def test_bench_prints_each_corner(tmp_path, monkeypatch, capsys):
@@ -150,9 +141,63 @@ def test_bench_prints_each_corner(tmp_path, monkeypatch, capsys):
     assert "ff_n40C_1v95" in (tmp_path / "work" / "sta_fast.tcl").read_text()
 
 
-def test_bench_fails_on_violations(tmp_path, monkeypatch, capsys):
-    assert flow_bench.main(fake_tools(tmp_path, monkeypatch, route="flow_route_left.log")) == 1
+def test_bench_prints_violations_for_the_row(tmp_path, monkeypatch, capsys):
+    assert flow_bench.main(fake_tools(tmp_path, monkeypatch, route="flow_route_left.log")) == 0
     assert printed(capsys.readouterr().out)["route_violations"] == 5
+
+
+@pytest.mark.parametrize("corner, old, name, other, other_value", [
+    ("slow", "hold_slack = 0.1931764802798295", "hold_slack_slow_ns", "setup_slack_fast_ns", 4.6254),
+    ("fast", "setup_slack = 4.625382430209436", "setup_slack_fast_ns", "hold_slack_slow_ns", 0.1932),
+])
+def test_bench_prints_negative_slack_for_the_row(tmp_path, monkeypatch, capsys, corner, old, name, other,
+                                                 other_value):
+    text = case(f"flow_sta_{corner}.log")
+    assert old in text
+    failing = tmp_path / f"sta_{corner}_failing.log"
+    failing.write_text(text.replace(old, old.split(" = ")[0] + " = -0.0312"))
+    assert flow_bench.main(fake_tools(tmp_path, monkeypatch, **{corner: failing})) == 0
+    values = printed(capsys.readouterr().out)
+    assert values[name] == pytest.approx(-0.0312)
+    assert values[other] == pytest.approx(other_value)
+
+
+def test_bench_fails_without_route_log(tmp_path, monkeypatch, capsys):
+    arguments = fake_tools(tmp_path, monkeypatch)
+    tool(tmp_path / "tools", "make", FAKE_MAKE.format(stage=STAGE, route=CASES / "flow_route_clean.log")
+         + f"(work / 'logs/{STAGE}/5_2_route.log').unlink()\n")
+    assert flow_bench.main(arguments) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_fails_on_garbled_route_log(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "route_garbled.log"
+    garbled.write_text(case("flow_route_clean.log").replace("Number of violations = 0.", "Number of violations = ?."))
+    assert flow_bench.main(fake_tools(tmp_path, monkeypatch, route=garbled)) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("text", ["", "setup_slack = 0.5\nhold_slack = zero\n"])
+def test_bench_fails_on_missing_or_garbled_timing(tmp_path, monkeypatch, capsys, text):
+    report = tmp_path / "sta_fast_garbled.log"
+    report.write_text(text)
+    assert flow_bench.main(fake_tools(tmp_path, monkeypatch, fast=report)) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_fails_when_the_flow_fails(tmp_path, monkeypatch, capsys):
+    arguments = fake_tools(tmp_path, monkeypatch)
+    tool(tmp_path / "tools", "make", FAKE_MAKE.format(stage=STAGE, route=CASES / "flow_route_clean.log")
+         + "sys.exit(2)\n")
+    assert flow_bench.main(arguments) == 1
+    assert "make exited with 2" in capsys.readouterr().err
+
+
+def test_bench_fails_when_sta_crashes(tmp_path, monkeypatch, capsys):
+    arguments = fake_tools(tmp_path, monkeypatch)
+    tool(tmp_path / "tools", "sta", "#!/bin/sh\necho 'setup_slack = 0.5'\necho 'hold_slack = 0.2'\nkill -SEGV $$\n")
+    assert flow_bench.main(arguments) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_bench_fails_without_flow_home(tmp_path, monkeypatch):

@@ -18,14 +18,14 @@
 .model phase_gen_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/araqsel_phase_gen.vvp"]
 + delay=1n
 
-* A single threshold at mid-supply keeps clk from passing through x, which
-* Verilog would count as a second rising edge. The bridges default to 1 ns
-* delays and edges, so they are shortened here.
+* CLK is a digital node (benches/clock_rtl.sp). A single threshold at
+* mid-supply keeps RST_N and SEL from passing through x. The bridges default
+* to 1 ns delays and edges, so they are shortened here.
 .model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
-asense [CLK RST_N SEL] [clk_d rst_n_d sel_d] sense
-artl [clk_d rst_n_d sel_d]
+asense [RST_N SEL] [rst_n_d sel_d] sense
+artl [CLK rst_n_d sel_d]
 + [az_i_d trk_i_pi_d trk_i_ni_d trk_i_pq_d trk_i_nq_d hld_i_d sh_i_d bp_a_d
 + bp_b_d trk_a_p_d trk_a_n_d trk_b_p_d trk_b_n_d hld_a_d hld_b_d sh_q_d
 + mux_i_d mux_a_d mux_b_d cm1_d cm2_d iq_d frame_d] phase_gen_rtl
