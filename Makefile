@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/araqsel.toml
 JOBS ?= 8
 
-.PHONY: all setup build rtl cosim test dqs signoff flow layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread noise bias-codes reset clock-stand-in drivers-supply model crossings crossings-dqs clean
+.PHONY: all setup build rtl cosim test dqs signoff flow layout picture dr1 dr2 dr3 dr4 dr5 dr6 ota-offset ota-offset-spread noise bias-codes reset clock-stand-in drivers-supply model crossings crossings-dqs macro-floor clean
 
 all: build
 
@@ -110,6 +110,10 @@ crossings: build
 # the OTA gain at fast and hot with low supply, and the tail headroom with low passives at ss
 crossings-dqs: build
 	$(PYTHON) -m araqsel.record crossings_dqs -- $(SIGNOFF) sim benches/crossings.toml dqs --corner fast_low_supply,slow_low_passives -j 2 --out build/records/crossings_dqs
+
+# the kit-cell macro's wanted-tone record, too long for the macro bench, at tt and slow
+macro-floor: build
+	$(PYTHON) -m araqsel.record macro_floor -- $(SIGNOFF) sim $(CONFIG) macro_tone --corner tt,slow -j 2 --out build/records/macro_floor
 
 # every bench at each of its corners apart, then one whole CI run alone
 dr4: build

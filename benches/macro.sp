@@ -1,20 +1,24 @@
-araqsel macro: whole macro with the phase generator as kit cells, converting, power and framing
+araqsel macro: whole macro with the phase generator as kit cells, power, framing and the sign pattern of DC inputs
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/araqsel.spice
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/clock_cells.sp
 .include $ROOT/benches/next_stage.sp
 
 .param sel=0
-.param amp=0.2
-.param fin=937.5k
-.param twanted={0.5/fin}
-.param tend={twanted+3.2u}
+.param period={16*tick}
+* unequal differential levels on the two pairs, so a slip of slot, sign or pair shows
+.param idiff=0.3
+.param qdiff=0.15
+* The power window ends at the IQ rise of sample 13 and the pattern is read in samples 9 to 12,
+* each after VCM and the common modes have settled, so the run stops right after that rise.
+.param tend={tick0+13*period+8*tick}
 
-* quadrature tone at the wanted side through 1 kohm per side
-BIIP siip 0 v=vcm0+amp*cos(2*pi*fin*time)
-BIIN siin 0 v=vcm0-amp*cos(2*pi*fin*time)
-BQIP sqip 0 v=vcm0+amp*(1-2*sel)*sin(2*pi*fin*time)
-BQIN sqin 0 v=vcm0-amp*(1-2*sel)*sin(2*pi*fin*time)
+* dc levels through 1 kohm per side
+VSIIP siip 0 {vcm0+idiff/2}
+VSIIN siin 0 {vcm0-idiff/2}
+VSQIP sqip 0 {vcm0+qdiff/2}
+VSQIN sqin 0 {vcm0-qdiff/2}
 RIIP siip iip 1k
 RIIN siin iin 1k
 RQIP sqip qip 1k
@@ -27,40 +31,43 @@ XARAQSEL vdda vddd 0 iip iin qip qin outp outn vcm ibias clk rst_n sel
 BOUTD outd 0 v=v(outp)-v(outn)
 BIND ind 0 v=v(siip)-v(siin)
 BQND qnd 0 v=v(sqip)-v(sqin)
-BWINDOW window 0 v=((time>=twanted) && (time<tend)) ? 1 : 0
 
-* The kit flops race internally, and larger trapezoidal steps let the tick
-* counter skip at the slow corner, so this deck keeps a 0.1 ns step limit.
+* The kit flops race internally, and at the slow corner steps above 0.1 ns let the tick counter
+* skip. This bench runs at tt only, where a largest step of 1 ns gave the same framing and a
+* power within 0.2 % of a 0.1 ns run, in about 70 % of the CPU time. The framing checks void a miscount.
 .option klu
-.tran 0.1n {tend+0.15u}
+.tran 0.1n {tend} 0 1n
 
 .control
 set num_threads=1
-save v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd) v(vdda) i(VVDDA) i(VVDDD)
+save v(sclk) v(outd) v(iq) v(frame) v(rst_n) v(vcm) v(ind) v(qnd) v(vdda) i(VVDDA) i(VVDDD)
 run
 
-* framing, from the macro's own outputs
-meas tran iq_period trig v(iq) val=0.9 rise=6 targ v(iq) val=0.9 rise=7
-meas tran iq_high trig v(iq) val=0.9 rise=6 targ v(iq) val=0.9 fall=6
-meas tran frame_period trig v(frame) val=0.9 rise=2 targ v(frame) val=0.9 rise=3
+* VCM is within 1 mV from 0.89 us after release at 20.2 ns, so the
+* framing and the power window start at the first IQ rise after 0.91 us
+meas tran release when v(rst_n)=0.9 rise=1
+meas tran iq_period trig v(iq) val=0.9 rise=1 td=0.91u targ v(iq) val=0.9 rise=2 td=0.91u
+meas tran power_start when v(iq)=0.9 rise=1 td=0.91u
+meas tran iq_high trig v(iq) val=0.9 rise=1 td=0.91u targ v(iq) val=0.9 fall=1 td=$&power_start
+meas tran frame_period trig v(frame) val=0.9 rise=1 td=0.91u targ v(frame) val=0.9 rise=2 td=0.91u
 
-* supply currents over two frames, from frame edges
-meas tran frame_start when v(frame)=0.9 rise=3
-meas tran frame_stop when v(frame)=0.9 rise=5
-meas tran ivdda avg i(VVDDA) from=$&frame_start to=$&frame_stop
-meas tran ivddd avg i(VVDDD) from=$&frame_start to=$&frame_stop
-meas tran supply avg v(vdda) from=$&frame_start to=$&frame_stop
-echo "iq_period $&iq_period" > macro_framing.txt
+* supply currents over eight samples, two frames
+meas tran power_stop when v(iq)=0.9 rise=9 td=0.91u
+meas tran ivdda avg i(VVDDA) from=$&power_start to=$&power_stop
+meas tran ivddd avg i(VVDDD) from=$&power_start to=$&power_stop
+meas tran supply avg v(vdda) from=$&power_start to=$&power_stop
+echo "release $&release" > macro_framing.txt
+echo "iq_period $&iq_period" >> macro_framing.txt
 echo "iq_high $&iq_high" >> macro_framing.txt
 echo "frame_period $&frame_period" >> macro_framing.txt
-echo "frame_start $&frame_start" >> macro_framing.txt
-echo "frame_stop $&frame_stop" >> macro_framing.txt
+echo "power_start $&power_start" >> macro_framing.txt
+echo "power_stop $&power_stop" >> macro_framing.txt
 echo "ivdda $&ivdda" >> macro_framing.txt
 echo "ivddd $&ivddd" >> macro_framing.txt
 echo "supply $&supply" >> macro_framing.txt
 
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(sclk) v(outd) v(iq) v(frame) v(window) v(ind) v(qnd)
+wrdata macro.dat v(sclk) v(outd) v(iq) v(frame) v(vcm) v(ind) v(qnd)
 .endc
 .end

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import synthetic_dqs
-from araqsel import dqs_post, pairing
+from araqsel import dqs_post, pairing, spectrum
 
 
 def prepare(tmp_path, monkeypatch, sel=0, post_sel=None, **options):
@@ -23,6 +23,7 @@ def test_ideal_macro(tmp_path, monkeypatch, sel):
     assert values["self_image_dbc"] < -90
     assert abs(values["gain_db"]) < 0.01
     assert values["thd_i_dbc"] < -90 and values["thd_q_dbc"] < -90
+    assert values["floor_i_dbc"] < -90
 
 
 def test_both_image_products_count(tmp_path, monkeypatch):
@@ -55,6 +56,50 @@ def test_third_harmonic(tmp_path, monkeypatch, channel):
     other = "q" if channel == "i" else "i"
     assert values[f"thd_{channel}_dbc"] == pytest.approx(20 * np.log10(hd3), abs=0.2)
     assert values[f"thd_{other}_dbc"] < -90
+
+
+def test_floor_of_a_compressed_i_channel(tmp_path, monkeypatch):
+    # the held samples' third harmonic folds from bin 15 of 32 onto bin 15
+    amplitude = synthetic_dqs.AMPLITUDE
+    cubic = 0.04 / amplitude ** 2
+    hd3 = (cubic * amplitude ** 2 / 4) / (1 - 3 * cubic * amplitude ** 2 / 4)
+    values = run(tmp_path, monkeypatch, cubic_i=cubic)
+    assert values["floor_i_dbc"] == pytest.approx(20 * np.log10(hd3), abs=0.2)
+
+
+def test_floor_leaves_out_the_offset(tmp_path, monkeypatch):
+    values = run(tmp_path, monkeypatch, offsets=(0.05, 0.0, 0.0))
+    assert values["floor_i_dbc"] < -90
+
+
+def channel(*components):
+    """Real record of cosines, each given as (bin, amplitude)."""
+    index = np.arange(32)
+    return sum(amplitude * np.cos(2 * np.pi * bin_index * index / 32) for bin_index, amplitude in components)
+
+
+@pytest.mark.parametrize("spurs, expected", [
+    (((7, 0.01), (12, 0.001)), -40.0),
+    (((7, 0.001), (12, 0.01)), -40.0),
+    (((1, 0.001), (16, 0.01)), 20 * np.log10(0.01 / (1 / np.sqrt(2)))),
+    (((1, 0.01), (16, 0.001)), -40.0),
+])
+def test_floor_picks_the_highest_bin(spurs, expected):
+    record = channel((0, 0.3), (5, 1.0), *spurs)
+    assert dqs_post.floor_dbc(record) == pytest.approx(expected, abs=1e-6)
+
+
+def test_floor_of_a_bad_record_fails():
+    record = channel((5, 1.0))
+    record[3] = np.nan
+    with pytest.raises(spectrum.SpectrumError):
+        dqs_post.floor_dbc(record)
+    with pytest.raises(spectrum.SpectrumError):
+        dqs_post.floor_dbc(channel((5, 1.0))[:31])
+    with pytest.raises(spectrum.SpectrumError):
+        dqs_post.floor_dbc(channel((5, 1.0)) + 0j)
+    with pytest.raises(spectrum.SpectrumError):
+        dqs_post.floor_dbc(np.zeros(32))
 
 
 def test_q_shifted_one_slot_fails(tmp_path, monkeypatch, capsys):
