@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 from araqsel import pairing, spectrum
 
 TABLE = "dqs.dat"
@@ -27,23 +25,6 @@ def read_pairs(path):
     return pairing.pair_samples(table, NAMES)
 
 
-def floor_dbc(channel_record):
-    """Highest bin of one real channel other than DC and the tone at bin 5, relative to the tone."""
-    def power(index):
-        # a real tone splits between index and -index, except at fs/2
-        if index == spectrum.RECORD // 2:
-            return spectrum.bin_power(channel_record, index)
-        return spectrum.bin_power(channel_record, index) + spectrum.bin_power(channel_record, -index)
-
-    if np.iscomplexobj(channel_record):
-        raise spectrum.SpectrumError("a real channel record is expected")
-    tone = power(spectrum.TONE_BIN)
-    if tone <= 0:
-        raise spectrum.SpectrumError("no tone in the channel record")
-    highest = max(power(index) for index in range(1, spectrum.RECORD // 2 + 1) if index != spectrum.TONE_BIN)
-    return 10 * np.log10(max(highest, 1e-30) / tone)
-
-
 def wanted_figures(wanted, wanted_input, sel):
     """Figures of the wanted record alone."""
     return {
@@ -51,7 +32,7 @@ def wanted_figures(wanted, wanted_input, sel):
         "self_image_dbc": spectrum.self_image_dbc(wanted, sel),
         "thd_i_dbc": spectrum.thd_dbc(wanted.real),
         "thd_q_dbc": spectrum.thd_dbc(wanted.imag),
-        "floor_i_dbc": floor_dbc(wanted.real),
+        "floor_i_dbc": spectrum.floor_dbc(wanted.real),
     }
 
 

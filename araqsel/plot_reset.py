@@ -4,8 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from araqsel import pairing, reset_post
 
 CORNERS = ("tt", "slow", "fast")
@@ -13,15 +11,14 @@ LABELS = {"vcm": "VCM", "cm_i": "OTA I output common mode", "cm_q": "OTA Q outpu
 
 
 def traces(folder):
-    """Time after release in us and each level's distance from its final level in mV."""
+    """Time after release in us, each level's distance from its final level in mV, and sample 0 in us."""
     table = pairing.read_table(Path(folder) / reset_post.TABLE, list(reset_post.NAMES.values()))
-    results = reset_post.figures(table)
-    time = table[reset_post.NAMES["time"]]
-    release = reset_post.release_time(time, table[reset_post.NAMES["reset"]])
-    instants = reset_post.read_instants(time, release, float(table[reset_post.NAMES["start"]][0]))
-    levels = {name: 1e3 * (np.interp(instants, time, table[reset_post.NAMES[name]])
-                           - results[f"{name}_final_v"]) for name in reset_post.LEVELS}
-    return 1e6 * (instants - release), levels, results
+    release, start, instants, values = reset_post.levels(table)
+    distances = {}
+    for name, level in values.items():
+        final, _ = reset_post.settling(instants, level)
+        distances[name] = 1e3 * (level - final)
+    return 1e6 * (instants - release), distances, 1e6 * (start - release)
 
 
 def main(argv=None):
@@ -42,10 +39,10 @@ def main(argv=None):
 
     figure, axes = pyplot.subplots(1, 3, figsize=(10, 3.2), sharey=True)
     for axis, name in zip(axes, reset_post.LEVELS):
-        for corner, (time, levels, results) in data.items():
-            axis.plot(time, levels[name], marker=".", label=corner)
+        for corner, (time, distances, _) in data.items():
+            axis.plot(time, distances[name], marker=".", label=corner)
         axis.axhspan(-1, 1, color="0.85")
-        axis.axvline(data["tt"][2]["sample0_us"], color="0.5", linestyle=":")
+        axis.axvline(data["tt"][2], color="0.5", linestyle=":")
         axis.set_title(LABELS[name], fontsize=9)
         axis.set_xlabel("time after RST_N release (us)")
         axis.set_ylim(-25, 25)

@@ -68,18 +68,25 @@ def settling(instants, values, band=BAND):
     return final, float(instants[outside[-1] + 1])
 
 
-def figures(table):
-    for name, column in NAMES.items():
+def levels(table):
+    """Release time, sample 0's start, the read instants and each level at them."""
+    for column in NAMES.values():
         if not np.all(np.isfinite(table[column])):
             raise ResetError(f"{column} holds a value that is not a number")
     time = table[NAMES["time"]]
     release = release_time(time, table[NAMES["reset"]])
     start = float(table[NAMES["start"]][0])
     instants = read_instants(time, release, start)
+    values = {name: np.interp(instants, time, table[NAMES[name]]) for name in LEVELS}
+    return release, start, instants, values
+
+
+def figures(table):
+    release, start, instants, values = levels(table)
+    time = table[NAMES["time"]]
     results = {}
     for name in LEVELS:
-        values = np.interp(instants, time, table[NAMES[name]])
-        final, settled = settling(instants, values)
+        final, settled = settling(instants, values[name])
         at_start = float(np.interp(start, time, table[NAMES[name]]))
         results[f"{name}_settle_us"] = 1e6 * (settled - release)
         results[f"{name}_final_v"] = final

@@ -100,3 +100,16 @@ def thd_dbc(channel_record):
         raise SpectrumError("no tone in the channel record")
     harmonics = sum(power[index] for index in HARMONIC_BINS)
     return 10 * np.log10(max(harmonics, 1e-30) / fundamental)
+
+
+def floor_dbc(channel_record):
+    """Highest bin of one real channel other than DC and its tone at bin 5, relative to the tone."""
+    record = _record(channel_record, complex_ok=False)
+    power = np.abs(np.fft.rfft(record) / RECORD) ** 2
+    # a real tone at fs/2 lies in one bin, where any other splits between two, so it counts twice
+    power[RECORD // 2] /= 2
+    fundamental = power[TONE_BIN]
+    if fundamental <= 0:
+        raise SpectrumError("no tone in the channel record")
+    highest = max(power[index] for index in range(1, RECORD // 2 + 1) if index != TONE_BIN)
+    return 10 * np.log10(max(highest, 1e-30) / fundamental)

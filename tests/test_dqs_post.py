@@ -86,20 +86,20 @@ def channel(*components):
 ])
 def test_floor_picks_the_highest_bin(spurs, expected):
     record = channel((0, 0.3), (5, 1.0), *spurs)
-    assert dqs_post.floor_dbc(record) == pytest.approx(expected, abs=1e-6)
+    assert spectrum.floor_dbc(record) == pytest.approx(expected, abs=1e-6)
 
 
 def test_floor_of_a_bad_record_fails():
     record = channel((5, 1.0))
     record[3] = np.nan
     with pytest.raises(spectrum.SpectrumError):
-        dqs_post.floor_dbc(record)
+        spectrum.floor_dbc(record)
     with pytest.raises(spectrum.SpectrumError):
-        dqs_post.floor_dbc(channel((5, 1.0))[:31])
+        spectrum.floor_dbc(channel((5, 1.0))[:31])
     with pytest.raises(spectrum.SpectrumError):
-        dqs_post.floor_dbc(channel((5, 1.0)) + 0j)
+        spectrum.floor_dbc(channel((5, 1.0)) + 0j)
     with pytest.raises(spectrum.SpectrumError):
-        dqs_post.floor_dbc(np.zeros(32))
+        spectrum.floor_dbc(np.zeros(32))
 
 
 def test_q_shifted_one_slot_fails(tmp_path, monkeypatch, capsys):
