@@ -40,7 +40,7 @@ BQND qnd 0 v=v(sqip)-v(sqin)
 
 .control
 set num_threads=1
-save v(sclk) v(outd) v(iq) v(frame) v(rst_n) v(vcm) v(ind) v(qnd) v(vdda) i(VVDDA) i(VVDDD)
+save v(sclk) v(outd) v(iq) v(frame) v(rst_n) v(ind) v(qnd) v(vdda) i(VVDDA) i(VVDDD)
 run
 
 * VCM is within 1 mV from 0.89 us after release at 20.2 ns, so the
@@ -68,6 +68,6 @@ echo "supply $&supply" >> macro_framing.txt
 
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(sclk) v(outd) v(iq) v(frame) v(vcm) v(ind) v(qnd)
+wrdata macro.dat v(sclk) v(outd) v(iq) v(frame) v(ind) v(qnd)
 .endc
 .end

@@ -102,13 +102,9 @@ BWINDOW window 0 v=((time>=resume-51n) && (time<resume-1n)) ? 1 : (((time>=tend-
 .control
 set num_threads=1
 save v(sclk) v(outp) v(outn) v(sp) v(sn) v(xanalog.aop) v(xanalog.aon) v(xanalog.bop) v(xanalog.bon) v(window)
-+ v(vcm) v(pause) v(az_i) v(hld_i) v(sh_i) v(mux_i) v(mux_a) v(mux_b) v(hld_a) v(hld_b) v(sh_q)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata settling.dat v(sclk) v(outp)-v(outn) v(sp)-v(sn) v(xanalog.aop)-v(xanalog.aon) v(xanalog.bop)-v(xanalog.bon) v(window)
-* phases and common modes, for review only
-wrdata settling_phases.dat v(pause) v(az_i) v(hld_i) v(sh_i) v(mux_i) v(mux_a) v(mux_b) v(hld_a) v(hld_b) v(sh_q)
-+ v(vcm) 0.5*(v(xanalog.aop)+v(xanalog.aon)) 0.5*(v(xanalog.bop)+v(xanalog.bon))
 .endc
 .end

@@ -6,7 +6,7 @@ module araqsel_phase_gen_tb;
   localparam int TICKS = 16;
   localparam int OUTPUTS = 23;
 
-  // After RST_N rises, two edges release the synchroniser and 63 ticks of
+  // After RST_N rises, two edges release the synchroniser and 64 ticks of
   // common-mode refresh follow, so edge 66 starts tick 0 of sample 0.
   localparam int SYNC_EDGES = 2;
   localparam int REFRESH_TICKS = 64;
