@@ -4,7 +4,7 @@ Araqsel is an analog double quadrature sampling (A-DQS) sample-and-hold pair for
 
 The I channel is an auto-zeroed flip-around sample-and-hold with half a period of delay. The Q channel has two capacitor banks that take turns, one tracking while the other holds, and the holding bank is connected across its OTA straight or crossed, so the OTA offset of the Q channel moves to fs/2. Both channels sample at the same instant, the fall of the I auto-zero phase. Each channel has a fully differential telescopic OTA with switched-capacitor common-mode feedback. A PTAT plus CTAT current reference with a 4-bit trim biases both OTAs, and a resistor divider sets VCM at 0.55 VDDA. A SystemVerilog phase generator, synthesised onto sky130_fd_sc_hd, makes every phase from a 160 MHz clock.
 
-The sampling core (selectors, the I capacitors and Q banks A and B, and their switches) is drawn in Magic from the kit's own device generators: unit MIM capacitors in common centroid with a ring of dummies, bank A and bank B sharing a centroid on each side, switches mirrored per side, and grounded metal4 shields between the capacitor banks' OTA-side plates. Its extraction (capacitance only) replaces the schematic core in every bench. The other blocks are schematic netlists with their junction areas and estimated wire loads.
+The sampling core (selectors, the I capacitors and Q banks A and B, and their switches) is drawn in Magic from the kit's own device generators: unit MIM capacitors in common centroid with a ring of dummies, bank A and bank B sharing a centroid on each side, switches mirrored per side, and grounded metal4 shields between the capacitor banks' OTA-side plates. Its extraction (capacitance only) replaces the schematic core in every bench. The other analog blocks are schematic netlists with their junction areas and estimated wire loads. The phase generator's kit cells are simulated from the kit's cell netlists, which carry neither, so its VDDD power is understated.
 
 ```
             +------ araqsel_core (drawn, extracted) ----+
@@ -50,7 +50,7 @@ The figures below come from the whole `.ci/run` that `make dr4` ran on a clean c
 | Image rejection, SEL 0 and 1 (extracted core) | 38 dB or more, 45 dB goal at tt | 75.8 and 74.05 dB | 77.8 and 75.2 dB | 76.5 and 73.7 dB |
 | THD of the I channel, worse SEL (extracted core) | -55 dBc or less | -87.0 dBc | -82.1 dBc | -80.0 dBc |
 | THD of the Q channel, worse SEL (extracted core) | -55 dBc or less | -91.8 dBc | -85.1 dBc | -90.4 dBc |
-| Power from both supplies, kit-cell phase generator (extracted core) | 1000 uW or less | 583.5 uW | | |
+| Power from both supplies, kit-cell phase generator (extracted core) | 1000 uW or less | 583.5 uW (VDDD from cell netlists without junction or wiring capacitance, so low) | | |
 | Offset of the I channel, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -0.12 to 0.11 mV | | |
 | Offset of the Q channel, worse bank, mean +- 3 sigma of 30 samples (extracted core) | within 6 mV | -2.97 to 3.61 mV | | |
 | Model image rejection, worst of 30 samples, worse SEL (model fitted per sample) | 38 dB or more | 78.1 dB | | |
@@ -63,7 +63,7 @@ The figures below come from the whole `.ci/run` that `make dr4` ran on a clean c
 | Phase generator: self-checking bench failures, unknown outputs after reset | 0 | 0 and 0 | | |
 | Phase generator flow: routing violations, setup and hold slack | 0, 0 ns or more | 0 | setup 0.477, hold 0.609 ns | setup 4.553, hold 0.141 ns |
 
-Other figures of the same run, which no row holds: the gain from input to the pins is -0.021, -0.018 and -0.029 dB at tt, slow and fast, and the self-image (the wanted tone's own mirror) -53.6, -51.9 and -56.7 dBc for SEL 0, which a tracking delay of about 1 ns between the I and Q channels gives (design review R6). The fitted delays show it directly: about 1.32 to 1.34 ns for the I channel's paths and 0.26 to 0.29 ns for the Q channel's in the first mismatch sample. The THD figures read 9 of the 15 bins beside the tone, and those near -85 dBc are numerical: the dqs bench for SEL 0 at the slow corner reads -85.4 dBc for the I channel at the sign-off's reltol and -92.8 dBc at reltol 1e-4 (`make dr3`). The macro bench draws 431.9 uW from VDDA and 151.7 uW from VDDD, and with the kit-cell phase generator and DC levels on both pairs it reads a gain of -0.018 dB and the sign pattern of both channels within 0.086 % of full scale. The kit cells' tone record at tt and slow (`make macro-floor`, `records/macro_floor.txt`) reads the I channel's THD and error floor within 2 dB of the RTL's, except the RTL's numerical THD at slow (note: Error floor of the I channel with the kit-cell phase generator). Each bank of the Q channel gives -3.01 to 3.37 mV (bank A) and -3.35 to 3.15 mV (bank B) at 3 sigma in the 30 samples, inside the 4 mV of the plan's offset budget. The model's image rejection over the 30 samples is 78.1 to 80.6 dB with the noise estimate and 80.5 to 88.0 dB without it. In the agreement bench, the 1 kOhm and 100 Ohm sources leak 803 to 814 uV in the transistors and 789 to 805 uV in the model, for image rejections near 54 dB.
+Other figures of the same run, which no row holds: the gain from input to the pins is -0.021, -0.018 and -0.029 dB at tt, slow and fast, and the self-image (the wanted tone's own mirror) -53.6, -51.9 and -56.7 dBc for SEL 0, which a tracking delay of about 1 ns between the I and Q channels gives (design review R6). The fitted delays show it directly: about 1.32 to 1.34 ns for the I channel's paths and 0.26 to 0.29 ns for the Q channel's in the first mismatch sample. The THD figures read 9 of the 15 bins beside the tone, and those near -85 dBc are numerical: the dqs bench for SEL 0 at the slow corner reads -85.4 dBc for the I channel at the sign-off's reltol and -92.8 dBc at reltol 1e-4 (`make dr3`). The macro bench draws 431.9 uW from VDDA and 151.7 uW from VDDD (VDDD from cell netlists without junction or wiring capacitance, so low), and with the kit-cell phase generator and DC levels on both pairs it reads a gain of -0.018 dB and the sign pattern of both channels within 0.086 % of full scale. The kit cells' tone record at tt and slow (`make macro-floor`, `records/macro_floor.txt`) reads the I channel's THD and error floor within 2 dB of the RTL's, except the RTL's numerical THD at slow (note: Error floor of the I channel with the kit-cell phase generator). Each bank of the Q channel gives -3.01 to 3.37 mV (bank A) and -3.35 to 3.15 mV (bank B) at 3 sigma in the 30 samples, inside the 4 mV of the plan's offset budget. The model's image rejection over the 30 samples is 78.1 to 80.6 dB with the noise estimate and 80.5 to 88.0 dB without it. In the agreement bench, the 1 kOhm and 100 Ohm sources leak 803 to 814 uV in the transistors and 789 to 805 uV in the model, for image rejections near 54 dB.
 
 ![dqs spectra at the typical corner](doc/dqs_spectra.png)
 

@@ -124,7 +124,7 @@ Every figure comes from the whole `.ci/run` that `make dr4` ran on a clean clone
 | THD of the Q channel, 32-sample record | extracted core | -93.4 | -91.8 and -93.4 | -85.1 | dBc |
 | Conversion gain to the pins | extracted core | -0.029 | -0.021 | -0.018 | dB |
 | Self-image, SEL 0 and 1 | extracted core | -59.2 | -53.6 and -55.3 | -51.9 | dBc |
-| Power from both supplies (VDDA, VDDD) | extracted core, kit-cell phase generator | | 583.5 (431.9, 151.7) | | uW |
+| Power from both supplies (VDDA, VDDD) | extracted core, kit-cell phase generator without cell junction or wiring capacitance, so VDDD is understated | | 583.5 (431.9, 151.7) | | uW |
 | I channel offset, mean +- 3 sigma of 30 samples | extracted core | -0.12 | -0.007 | 0.11 | mV |
 | Q channel offset, worse bank, mean +- 3 sigma of 30 samples | extracted core | -2.97 | 0.32 | 3.61 | mV |
 | Model image rejection, worse SEL, 30 samples, with the noise estimate | model fitted per sample | 78.1 | 79.3 (mean) | 80.6 | dB |
@@ -159,5 +159,6 @@ The noise figures are the model's estimate from `records/noise.txt`, not a trans
 - The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise comes from a .noise analysis of each OTA in hold with the next stage as load (`make noise`), plus the sampled kT/C, and is used only by the model. `make noise` last ran before the VCM divider and the phase sequence changed.
 - No transient holds the input tone's source common mode away from VCM except `make dr6` (slow corner, VCM plus and minus 50 mV), and the corner crossings ran only in `make crossings` and `make crossings-dqs`. All three ran before the edge order, the reset refresh and the stiffer VCM divider.
 - The flow times the phase generator with the kit's -40 C views at 1.60 V and 1.95 V, because the kit has no views at -20 C, 85 C or 1.98 V, and with one nominal RC extraction at both corners.
+- The phase generator's power comes from the kit's cell netlists, which carry no junction areas or wiring, so the VDDD figure is a lower bound.
 - The drawn core's DRC runs without the kit's antenna and density rules.
 - The whole sign-off takes 169.4 CPU-minutes and 30 min 20 s on 8 cores, over the 150 CPU-minutes and 30 minutes that the design review set (`signoff/pending`, cpu_budget).
